@@ -1,0 +1,60 @@
+# pulsebias
+
+SIGNOFF ?= signoff
+CONFIG  := signoff/pulsebias.toml
+PYTHON  ?= python3
+TEMP    ?= 27
+CORNER  ?= typ
+
+COSIM := build/cosim/cal_seq.so
+
+.PHONY: all cosim tables typ cal drift startup supply match loops test unit signoff layout model datasheet clean
+
+all: cosim
+
+# Build the sequencer for d_cosim
+$(COSIM): rtl/cal_seq.sv
+	rm -rf build/cosim && mkdir -p build/cosim
+	cp rtl/cal_seq.sv build/cosim/cal_seq.v
+	cd build/cosim && ngspice vlnggen cal_seq.v > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	test -s $(COSIM)
+
+cosim: $(COSIM)
+
+tables:
+	$(PYTHON) sizing/make_tables.py build/tables
+
+# Whole circuit at typical
+typ: cosim
+	$(SIGNOFF) sim $(CONFIG) cal --corner typ
+
+# One calibration at any process corner and temperature
+cal: cosim
+	@case "$(CORNER)" in \
+	  typ|tt) base=typ ;; \
+	  slow|ss) if [ "$(TEMP)" -lt 27 ]; then base=slow_cold; else base=slow_hot; fi ;; \
+	  fast|ff) base=fast_cold ;; \
+	  *) echo "CORNER is typ, slow or fast"; exit 1 ;; \
+	esac; \
+	echo "calibrating at corner $$base, $(TEMP) C"; \
+	$(SIGNOFF) sim $(CONFIG) cal --corner $$base --at temp=$(TEMP)
+
+drift: cosim
+	$(SIGNOFF) sim $(CONFIG) drift --corner typ
+
+startup supply match loops: cosim
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# Short tests, then the whole sign-off
+test: cosim unit
+	@echo "open items (signoff/pending):"; cat signoff/pending
+	$(SIGNOFF) run $(CONFIG)
+
+layout model datasheet:
+	@echo "make $@: not built yet; see signoff/pending"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+"""Calibration bench: supply ramp and search with the sequencer, then R_in and the best code."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import decks  # noqa: E402
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+RAMP_END = 10e-6
+STOP = 30e-6
+IDLE_WINDOW = (25e-6, 30e-6)
+AGREEMENT = 0.01
+PROBES = ["v(done)", "v(err)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(xdut.step)",
+          "v(xdut.xana.repl)", "i(vsupa)", "i(vsupd)"] + [f"i(vline{index})" for index in range(decks.CHANNELS)]
+
+
+def transient(corner):
+    cosim = decks.ROOT / "build/cosim/cal_seq.so"
+    if not cosim.exists():
+        raise MeasureError(f"{cosim} is missing: run make cosim")
+    lines = f"""{decks.preamble(corner, "pulsebias calibration transient")}
+.model cal_seq_logic d_cosim simulation="{cosim}"
+
+* supplies ramp over 10 us
+VSUPA VDDA 0 pwl(0 0 {RAMP_END} {{vdd}})
+VGND VSS 0 0
+VSUPD VDDD 0 pwl(0 0 {RAMP_END} {{vddd}})
+
+* clock and reset through 50 Ohm
+VCLKGEN CLKGEN 0 pulse(0 {{vddd}} 50n 1n 1n 49n 100n)
+RCLK CLKGEN CLK 50
+VRSTGEN RSTGEN 0 pwl(0 0 {RAMP_END} 0 {RAMP_END + 1e-9} {{vddd}})
+RRST RSTGEN RST_N 50
+
+XDUT VDDA VSS VDDD CLK RST_N ZQ {decks.LINE_PORTS} VCAS DONE ERR CODE4 CODE3 CODE2 CODE1 CODE0 pulsebias
+
+* read-back pads
+CDONE DONE 0 1p
+CERR ERR 0 1p
+CCODE4 CODE4 0 1p
+CCODE3 CODE3 0 1p
+CCODE2 CODE2 0 1p
+CCODE1 CODE1 0 1p
+CCODE0 CODE0 0 1p
+
+{decks.channels()}
+{decks.resistor_pad()}
+* KLU is a quarter faster here, and this deck runs no .noise
+.options klu
+
+.control
+save {' '.join(PROBES)}
+tran 20n {STOP} uic
+wrdata tran.txt {' '.join(PROBES)}
+.endc
+"""
+    decks.run(corner, "tran", lines, minutes=12)
+    rows = measure.read_table(corner.folder / "tran.txt", 2 * len(PROBES))
+    times = [row[0] for row in rows]
+    return times, {probe: [row[2 * index + 1] for row in rows] for index, probe in enumerate(PROBES)}
+
+
+def read_code(times, waves, level, time):
+    return sum((measure.value_at(times, waves[f"v(code{bit})"], time) > level) << bit for bit in range(5))
+
+
+def main():
+    corner = decks.Corner()
+    level = corner.vddd / 2
+
+    # Ramp and calibrate
+    times, waves = transient(corner)
+    done_at = measure.first_rise(times, waves["v(done)"], level)
+    if done_at is None:
+        raise MeasureError("DONE never rose")
+    code = read_code(times, waves, level, STOP - 0.1e-6)
+    error_flag = measure.value_at(times, waves["v(err)"], STOP - 0.1e-6) > level
+    print(f"done_us = {(done_at - RAMP_END) * 1e6:.4f}")
+    print(f"code = {code}")
+    print(f"err = {int(error_flag)}")
+
+    # Replica X in both step states
+    steps = measure.every_rise(times, waves["v(xdut.step)"], level)
+    if len(steps) != 5:
+        raise MeasureError(f"the test current stepped {len(steps)} times, not 5")
+    low = [measure.value_at(times, waves["v(xdut.xana.repl)"], time - 10e-9) for time in steps]
+    high = [measure.value_at(times, waves["v(xdut.xana.repl)"], time + 140e-9) for time in steps]
+    print(f"rep_x_low_v = {min(low):.4f}")
+    print(f"rep_x_low_max_v = {max(low):.4f}")
+    print(f"rep_x_high_v = {min(high):.4f}")
+    print(f"rep_x_high_max_v = {max(high):.4f}")
+
+    # Idle power after DONE, channel lines excluded
+    lines_idle = [measure.average(times, waves[f"i(vline{index})"], *IDLE_WINDOW) for index in range(decks.CHANNELS)]
+    analog = -measure.average(times, waves["i(vsupa)"], *IDLE_WINDOW)
+    logic = -measure.average(times, waves["i(vsupd)"], *IDLE_WINDOW)
+    power = measure.idle_power(corner.vdd, analog, lines_idle, corner.vddd, logic)
+    print(f"power_mw = {power * 1e3:.5f}")
+
+    # Channels at the code found
+    lines_done = [measure.value_at(times, waves[f"i(vline{index})"], done_at + 0.2e-6) for index in range(decks.CHANNELS)]
+    lines_end = [measure.value_at(times, waves[f"i(vline{index})"], STOP) for index in range(decks.CHANNELS)]
+    lines_op, impedances = decks.small_signal(corner, code)
+    for index in range(decks.CHANNELS):
+        print(f"line{index}_ma_done = {lines_done[index] * 1e3:.5f}")
+        print(f"line{index}_ma_end = {lines_end[index] * 1e3:.5f}")
+        print(f"line{index}_ma_op = {lines_op[index] * 1e3:.5f}")
+    for index, ((magnitude, phase), (magnitude_200, phase_200)) in enumerate(impedances):
+        print(f"r_in_ohm = {magnitude:.4f}")
+        print(f"r_in{index}_phase_deg = {phase:.3f}")
+        print(f"r_in{index}_200mhz_ohm = {magnitude_200:.4f}")
+        print(f"r_in{index}_200mhz_phase_deg = {phase_200:.3f}")
+    if not (measure.agree(lines_op, lines_done, AGREEMENT) and measure.agree(lines_op, lines_end, AGREEMENT)):
+        raise MeasureError("the line currents of the transient after DONE differ by more than 1 % from the "
+                           "operating point of the .ac run, so R_in was not measured in the state the sequencer left")
+
+    # Best code by a frozen-code search of the replica
+    crossing, kept, seen = measure.crossing(lambda trial: decks.step_difference(corner, trial))
+    for trial, difference in seen.items():
+        print(f"step_difference_uv_code{trial} = {difference * 1e6:.3f}")
+    print(f"best_crossing = {crossing:.3f}")
+    print(f"best_code = {kept}")
+    print(f"code_error_lsb = {abs(code - kept)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as problem:
+        sys.exit(f"cal bench: {problem}")

@@ -1,0 +1,160 @@
+"""Deck parts and ngspice runs shared by the command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import measure
+from measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+CHANNELS = 8
+CONTROLS = ["D4", "D3", "D2", "D1", "D0", "HALF", "BYP", "REN", "AZ", "STEP", "STROBE"]
+LINE_PORTS = " ".join(f"BIAS{index}" for index in range(CHANNELS))
+
+
+class Corner:
+    """The conditions that signoff hands a command bench."""
+
+    def __init__(self):
+        try:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.vddd = float(os.environ["SIGNOFF_VDDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
+
+
+def preamble(corner, title):
+    """Title, models, the bench's cells and the top level."""
+    return "\n".join([
+        f"* {title}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ROOT}/cells/pulsebias.spice",
+        f".param vddd={corner.vddd}",
+        "",
+    ])
+
+
+def channels(source_ac=0):
+    """Eight channels, each fed from a 15 Ohm source through an AC coupling capacitor, with an ammeter in its line."""
+    lines = ["* channels"]
+    for index in range(CHANNELS):
+        lines += [
+            f"VLINE{index} BIAS{index} X{index} 0",
+            f"XCH{index} IN{index} X{index} VCAS VSS channel",
+            f"VIN{index} IN{index} CIN{index} 0",
+            f"CCPL{index} CIN{index} SRC{index} 1n",
+            f"RSRC{index} SRC{index} GEN{index} 15",
+            f"VGEN{index} GEN{index} 0 dc 0" + (f" ac {source_ac}" if source_ac else ""),
+        ]
+    return "\n".join(lines) + "\n"
+
+
+def resistor_pad():
+    """The external 240 Ohm 0.1 % resistor returned to 1 V, with pad and board capacitance."""
+    return "* external resistor\nRZQ ZQ ZQFAR 240\nVZQFAR ZQFAR 0 1.0\nCPAD ZQ 0 2p\n"
+
+
+def frozen(corner, levels):
+    """The analog top with its control inputs held at logic levels, as the sequencer leaves them."""
+    missing = [name for name in CONTROLS if name not in levels]
+    if missing:
+        raise MeasureError(f"no level given for {', '.join(missing)}")
+    lines = ["* frozen controls", "VSUPA VDDA 0 {vdd}", "VGND VSS 0 0", "VSUPD VDDD 0 {vddd}"]
+    for name in CONTROLS:
+        lines.append(f"VC{name} {name} 0 {corner.vddd if levels[name] else 0}")
+    lines.append(f"XANA VDDA VSS VDDD {' '.join(CONTROLS)} DEC ZQ VCAS {LINE_PORTS} pulsebias_analog")
+    return "\n".join(lines) + "\n"
+
+
+def code_levels(code, **others):
+    """Control levels for a DAC code (0 to 31) and the other controls by name."""
+    if not 0 <= code <= 31:
+        raise MeasureError(f"code {code} is outside 0 to 31")
+    levels = {f"D{bit}": (code >> bit) & 1 for bit in range(5)}
+    return levels | others
+
+
+def run(corner, name, text, minutes=10):
+    """Run one deck in the bench's folder and return its log. Any ngspice error fails the bench."""
+    deck = corner.folder / f"{name}.sp"
+    deck.write_text(text if text.rstrip().endswith(".end") else text + "\n.end\n")
+    log = corner.folder / f"{name}.log"
+    print(f"running {name} at {corner.name}", flush=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"{name} ran past {minutes} minutes") from None
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    trouble = [line for line in output.split("\n")
+               if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|failed!|no such vector", line)]
+    if done.returncode != 0 or trouble:
+        raise MeasureError(f"{name} failed at {corner.name}: {(trouble or ['exit code %d' % done.returncode])[0].strip()}; see {log}")
+    return output
+
+
+def small_signal(corner, code, temperature=None, tag="ac", sweep=True):
+    """Operating point and .ac of the channels with the controls that the sequencer leaves after DONE."""
+    levels = code_levels(code, HALF=1, BYP=0, REN=0, AZ=0, STEP=0, STROBE=0)
+    lets = "\n".join(f"let line{index} = i(vline{index})\nprint line{index}" for index in range(CHANNELS))
+    vectors = " ".join(f"v(in{index}) i(vin{index})" for index in range(CHANNELS))
+    lines = f"""{preamble(corner, "pulsebias channels at the calibrated code")}
+{frozen(corner, levels)}
+{channels(source_ac=1)}
+{resistor_pad()}
+.control
+{"" if temperature is None else f"option temp={temperature}"}
+op
+{lets}
+{f"ac dec 40 10meg 1g{chr(10)}wrdata {tag}.txt {vectors}" if sweep else ""}
+.endc
+"""
+    log = run(corner, tag, lines)
+    lines_op = measure.printed_values(log, [f"line{index}" for index in range(CHANNELS)])
+    if not sweep:
+        return [lines_op[f"line{index}"] for index in range(CHANNELS)], []
+    rows = measure.read_table(corner.folder / f"{tag}.txt", 6 * CHANNELS)
+    frequencies = [row[0] for row in rows]
+    impedances = []
+    for index in range(CHANNELS):
+        base = 6 * index
+        voltages = [complex(row[base + 1], row[base + 2]) for row in rows]
+        # The ammeter's current leaves the channel's input, so the input current is its negative
+        currents = [-complex(row[base + 4], row[base + 5]) for row in rows]
+        impedances.append([measure.impedance_at(frequencies, voltages, currents, frequency) for frequency in (100e6, 200e6)])
+    return [lines_op[f"line{index}"] for index in range(CHANNELS)], impedances
+
+
+def step_difference(corner, code, temperature=None):
+    """Replica step less the resistor's step, in volts, at a frozen code without the half-unit leg."""
+    levels = code_levels(code, HALF=0, BYP=1, REN=1, AZ=1, STEP=0, STROBE=0)
+    lines = f"""{preamble(corner, f"pulsebias replica step at code {code}")}
+{frozen(corner, levels)}
+{channels()}
+{resistor_pad()}
+.control
+{"" if temperature is None else f"option temp={temperature}"}
+op
+let replow = v(xana.rep_in)
+let zqlow = v(zq)
+print replow zqlow
+alter vcstep dc={corner.vddd}
+op
+let rephigh = v(xana.rep_in)
+let zqhigh = v(zq)
+print rephigh zqhigh
+.endc
+"""
+    log = run(corner, f"dc_code{code}", lines)
+    found = measure.printed_values(log, ["replow", "zqlow", "rephigh", "zqhigh"])
+    return (found["rephigh"] - found["replow"]) - (found["zqhigh"] - found["zqlow"])

@@ -1,0 +1,44 @@
+#!/usr/bin/env python3
+"""Drift bench: replica search at 27 C, then R_in at -40, 27 and 125 C with that code."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import decks  # noqa: E402
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+TEMPERATURES = {"cold": -40, "room": 27, "hot": 125}
+
+
+def main():
+    corner = decks.Corner()
+
+    # Find the code at 27 C
+    def difference(code):
+        return decks.step_difference(corner, code, temperature=27)
+
+    crossing, code, _ = measure.crossing(difference)
+    code = min(max(code, 0), 31)
+    print(f"code = {code}")
+    print(f"crossing = {crossing:.3f}")
+
+    # Freeze it and sweep the temperature
+    magnitudes = {}
+    for label, temperature in TEMPERATURES.items():
+        _, impedances = decks.small_signal(corner, code, temperature=temperature, tag=f"ac_{label}")
+        magnitudes[label] = [pair[0][0] for pair in impedances]
+        for index, value in enumerate(magnitudes[label]):
+            print(f"r_in{index}_{label}_ohm = {value:.4f}")
+    for index in range(decks.CHANNELS):
+        reference = magnitudes["room"][index]
+        others = [magnitudes["cold"][index], magnitudes["hot"][index]]
+        print(f"r_in_change_pct = {measure.largest_change_pct(reference, others):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as problem:
+        sys.exit(f"drift bench: {problem}")

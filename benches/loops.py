@@ -1,0 +1,37 @@
+#!/usr/bin/env python3
+"""Loop bench: the front's and the bias chain's loop-gain decks, each with its real source and load."""
+
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import decks  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+DECKS = ["loops_front.sp", "loops_ptat.sp"]
+
+
+def main():
+    corner = decks.Corner()
+    margins = 0
+    for name in DECKS:
+        source = (decks.ROOT / "benches" / name).read_text()
+        body = re.sub(r"(?m)^\.include\s+\.\./cells/", f".include {decks.ROOT}/cells/", source.split("\n", 1)[1])
+        text = f"* {name} with the bench's cells\n.include {corner.header}\n.include {corner.netlist}\n{body}"
+        log = decks.run(corner, Path(name).stem, text)
+        if re.search(r"(?mi)^error:", log):
+            raise MeasureError(f"{name} reported an error; see {corner.folder}")
+        for line in log.split("\n"):
+            if re.match(r"\s*\w+\s*=\s*\S+", line) and not line.lstrip().startswith(("Index", "Doing")):
+                print(line.strip())
+        margins += len(re.findall(r"(?m)^\s*pm_deg\s*=", log))
+    if margins < 3:
+        raise MeasureError(f"the loop decks printed {margins} phase margins, fewer than their loops")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as problem:
+        sys.exit(f"loops bench: {problem}")

@@ -1,0 +1,55 @@
+* cascode bias
+.subckt casc_bias IP NB REN REN_B VCAS VCASS VCASR VCASRS VBPC VDDA VSS
+
+* V_BE multiplier
+* VCAS is 1.8 V_BE of an emitter at 31 uA, which puts the channels' input collectors about 0.55 V above their emitters
+XQM IP VM VSS VSS npn13G2 Nx=1
+XRM2 IP VM VSS rppd w=0.5u l=265u b=0
+XRM1 VM VSS VSS rppd w=0.5u l=288u b=0
+XCR IP VSS cap_cmim w=20u l=20u
+
+* VCAS buffer
+* The feedback input is sensed at the channels' end of the VCAS line
+XN1 GA IP TA VSS sg13_hv_nmos w=10u l=1u ng=2
+XN2 FA VCASS TA VSS sg13_hv_nmos w=10u l=1u ng=2
+XNT TA NB VSS VSS sg13_hv_nmos w=4u l=5u ng=4 $ 2 uA tail
+XP1 GA FA VDDA VDDA sg13_hv_pmos w=4u l=2u ng=1
+XP2 FA FA VDDA VDDA sg13_hv_pmos w=4u l=2u ng=1
+XPO VCAS GA VDDA VDDA sg13_hv_pmos w=40u l=0.5u ng=4 $ sources up to 160 uA of base current
+XNL VCAS NB VSS VSS sg13_hv_nmos w=10u l=5u ng=10 $ 5 uA keeps the pass device alive
+XCM GA ZA cap_cmim w=35u l=35u
+XRZ ZA VCAS VSS rppd w=0.5u l=39u b=0 $ 20 kOhm puts the Miller zero in the left half plane
+XCL VCAS VSS cap_cmim w=60u l=60u
+
+* VCASR buffer
+XM1 GB IP TB VSS sg13_hv_nmos w=10u l=1u ng=2
+XM2 FB VCASRS TB VSS sg13_hv_nmos w=10u l=1u ng=2
+XMT TB NB TE VSS sg13_hv_nmos w=4u l=5u ng=4
+XME TE REN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XPR1 GB FB VDDA VDDA sg13_hv_pmos w=4u l=2u ng=1
+XPR2 FB FB VDDA VDDA sg13_hv_pmos w=4u l=2u ng=1
+XPRO VCASR GB VDDA VDDA sg13_hv_pmos w=20u l=0.5u ng=2
+XML VCASR NB LE VSS sg13_hv_nmos w=10u l=5u ng=10
+XMLE LE REN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XCMR GB ZB cap_cmim w=35u l=35u
+XRZR ZB VCASR VSS rppd w=0.5u l=39u b=0
+XCLR VCASR VSS cap_cmim w=45u l=45u
+
+* replica buffer off
+XPRF GB REN VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1
+XMF VCASR REN_B VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+
+* VBPC
+* A PMOS follower drives the 13 pF of cascode gates, so VBPC is pulled down fast after the ramp.
+* The follower and its level shift sit in their own wells, because the body effect would
+* otherwise push VB0 against VSS.
+XPV1 VN1 VN1 VDDA VDDA sg13_hv_pmos w=1.2u l=2u ng=1
+XPV2 VB0 VB0 VN1 VN1 sg13_hv_pmos w=20u l=1u ng=2
+XNV VB0 NB VSS VSS sg13_hv_nmos w=10u l=5u ng=10 $ 5 uA
+XPVU VBPC VN1 VDDA VDDA sg13_hv_pmos w=1.2u l=2u ng=1
+XPVF VSS VB0 VBPC VBPC sg13_hv_pmos w=20u l=1u ng=2
+
+* wire loads
+CwVB VBPC VSS 200f
+CwVC VCAS VSS 100f
+.ends casc_bias

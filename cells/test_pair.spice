@@ -1,0 +1,35 @@
+* test current pair
+.subckt test_pair REP_IN ZQ STEP STEP_B REN REN_B NB TPG TNG SINKR SINKZ IBCMP VDDA VSS
+
+* sink gate
+XNG NB REN TNG VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XPG NB REN_B TNG VDDA sg13_hv_pmos w=4u l=0.45u ng=1
+XNO TNG REN_B VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+
+* source gate
+XND TPG TNG VSS VSS sg13_hv_nmos w=40u l=5u ng=8 $ 20 uA
+XPD TPG TPG VDDA VDDA sg13_hv_pmos w=20u l=2u ng=4
+XPO TPG REN VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1
+
+* sink cascodes
+* A diode at 8 times the sinks' density biases the cascodes, so the sinks see the same drain voltage
+* with REP_IN near 0.8 V and ZQ near 1.0 V, which alone would mismatch the steps by 0.4 %.
+XPK VTC TPG VDDA VDDA sg13_hv_pmos w=2.5u l=2u ng=1
+XNK VTC VTC VSS VSS sg13_hv_nmos w=1u l=8u ng=1
+XKR KR VTC SINKR VSS sg13_hv_nmos w=40u l=1u ng=4
+XKZ KZ VTC SINKZ VSS sg13_hv_nmos w=40u l=1u ng=4
+
+* sink steering
+* The sinks run in both states and are steered to VDDA while STEP is high, so both edges stay clean.
+XSR1 KR STEP_B REP_IN VSS sg13_hv_nmos w=10u l=0.45u ng=2
+XSR2 KR STEP VDDA VSS sg13_hv_nmos w=10u l=0.45u ng=2
+XSZ1 KZ STEP_B ZQ VSS sg13_hv_nmos w=10u l=0.45u ng=2
+XSZ2 KZ STEP VDDA VSS sg13_hv_nmos w=10u l=0.45u ng=2
+
+* comparator bias
+XNC IBCMP TNG VSS VSS sg13_hv_nmos w=20u l=5u ng=4 $ 10 uA
+
+* wire loads
+CwR REP_IN VSS 20f
+CwZ ZQ VSS 50f
+.ends test_pair

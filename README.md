@@ -1,0 +1,107 @@
+# pulsebias
+
+pulsebias is a self-calibrating bias generator on IHP SG13G2 for the eight current preamplifiers of a
+resistive-plate-chamber readout chip. It holds each preamplifier's input resistance at 15 Ohm from -40 to 125 C, so
+that the channel terminates its pickup strip. A ΔVBE/R PTAT core makes the collector current proportional to absolute
+temperature, which holds g_m times an rppd resistor constant. At power-up a 5-bit successive-approximation search trims
+the bias current until a 1/16-scale replica of the preamplifier matches an external 240 Ohm resistor, and the eight
+channel lines carry sixteen times the replica's current.
+
+```
+             VDDA                                                        VDDA
+              |                                                            |
+   +----------+-----------+     I_P      +-----------+   I_REF   +---------+----------+
+   | ptat_core  (ΔVBE/R,  |------------->| trim_dac  |---------->| dist_mirror        |==> BIAS0..BIAS7
+   | own start-up)        |              | 47+code   |   + CTAT  | 64 units a channel |    (to channel X)
+   +----------------------+              | + half    |<--+       | 4 units, own ref   |--> replica X
+              |  I_P                     +-----------+   |       +--------------------+
+              v                             ^  D[4:0]    | ctat_ref (V_BE/R)
+   +----------------------+                 |  HALF      |
+   | casc_bias            |--> VCAS, VCASR, VBPC         |
+   +----------------------+                 |            |
+                                            |            |
+   ZQ o--+-- test_pair (+-20 uA step) --+   |   +--------+--------+      +-----------+
+  240R   |                              +---|---| replica (1/16)  |      | cal_seq   |<-- CLK, RST_N
+  to 1 V +------------------------------+   |   +-------+---------+      | (d_cosim) |--> DONE, ERR, CODE
+         |                                  |           | REP_IN         +-----+-----+
+         +---- comp_preamp (2 stages, AZ) --+---- strongarm ---- level_down ---+
+                                                  level_up on every control <--+
+```
+
+## Results
+
+Every figure below comes from the schematic with estimated wire loads; the core is not drawn yet. Each names the
+run that made it.
+
+| figure | limit | typ | slow_cold | slow_hot | fast_cold | run |
+|---|---|---|---|---|---|---|
+| RESULTS_TABLE | | | | | | |
+
+Open items (rows not met and parts not built) are listed, with their reasons, in `signoff/pending`, which CI prints.
+
+## Getting started
+
+You need the tools listed below and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`. Two commands cover daily use:
+
+```
+make typ     # the whole circuit at typical: ramps, calibrates from the 10 MHz bench clock, prints the code and R_in
+make test    # the project's short tests, then the whole sign-off
+```
+
+`make cal TEMP=125 CORNER=slow` runs one calibration at a process corner (typ, slow or fast, with its supply and
+passives) and any temperature. `make drift` freezes the 27 C code and sweeps -40 to 125 C. `make startup`,
+`make supply`, `make match` and `make loops` run one bench at the corner given by `CORNER` (typ, slow_cold, slow_hot or
+fast_cold). `make tables` writes the gm/ID tables of the sg13_hv devices and the current-density table of npn13G2 into
+`build/tables` from the sweeps in `sizing/`. `make layout`, `make model` and `make datasheet` stop with a message,
+because those parts are not built yet.
+
+## Ports
+
+| port | direction | level | use |
+|---|---|---|---|
+| VDDA, VSS | supply | 2.5 V ±10 % | analog, sg13_hv devices and npn13G2 |
+| VDDD | supply | 1.2 V ±10 % | sequencer and the low side of the level shifters |
+| CLK | input | VDDD | 10 MHz clock |
+| RST_N | input | VDDD | low holds the sequencer; release it at the end of the supply ramp |
+| ZQ | analog | about 1 V | pad to the external 240 Ohm 0.1 % resistor, whose far end is held at 1 V |
+| BIAS0 to BIAS7 | output | 1.1 to 1.5 V | line current into each channel's cascode collector X |
+| VCAS | output | about 1.8 V_BE | base bias of every channel's cascode |
+| DONE | output | VDDD | calibration finished, code held |
+| ERR | output | VDDD | the search ended at code 0 or 31 (no resistor, a shorted pin, or out of range) |
+| CODE4 to CODE0 | output | VDDD | the trim code, for read-back |
+
+## Calibration sequence
+
+| time from the start of the ramp | event |
+|---|---|
+| 0 to 10 us | VDDA and VDDD ramp, the PTAT core starts |
+| 10 us | RST_N released |
+| 10 to 12.5 us | 25 cycles of wait, replica and comparator bias on |
+| 12.5 to 17.5 us | five bits of 10 cycles: trial bit, 5 cycles of settling, 2 of auto-zero at -20 uA, step to +20 uA at the falling clock edge, strobe |
+| 17.5 to 18.5 us | half-unit DAC leg on, 10 cycles for the channels to settle through the bypassed filter |
+| 18.5 us | DONE, filter bypass opens, replica, comparator and test pair off; the DAC keeps the code |
+
+## Tools
+
+| tool | use |
+|---|---|
+| ngspice 45 with XSPICE d_cosim | every bench |
+| Verilator (through `ngspice vlnggen`) | builds rtl/cal_seq.sv for d_cosim |
+| Python 3 with pytest | command benches, measurement tests, sizing tables |
+| IHP SG13G2 kit (ngspice models, sg13g2_stdcell) | devices and the logic drivers |
+| `signoff` | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list |
+
+`.ci/run` installs what CI needs (Debian's make, g++ and python3-venv, and pytest from PyPI into `build/venv`) and
+calls `make test`.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit a block, and the top level `pulsebias.spice` |
+| rtl/ | the sequencer, `cal_seq.sv` |
+| benches/ | ngspice decks and command benches, named after their rows, and the measurement code they share |
+| sizing/ | the device sweeps and the script that turns them into sizing tables |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | short tests of the measurement code; `tests/faults` holds the planted-fault patches |
+| doc/ | the design review table and a note for each design failure met |
