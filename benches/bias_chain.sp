@@ -159,7 +159,6 @@ meas tran i_off7 avg i(vm7) from=21.5u to=22u
 meas tran i_repl_off avg i(vmr) from=21.5u to=22u
 meas tran i_test_off avg i(vrep) from=21.5u to=22u
 meas tran i_ibcmp_off avg i(vmc) from=21.5u to=22u
-meas tran vcasr_off avg v(vcasr) from=21.5u to=22u
 
 * supply test
 meas tran i_line_225 avg i(vm0) from=26.5u to=27u
@@ -198,7 +197,7 @@ let supply_change_pct = 100*(i_line_275-i_line_225)/(i_line_code16_ua*1e-6)
 print i_line0_ua i_line1_ua i_line2_ua i_line3_ua i_line4_ua i_line5_ua i_line6_ua i_line7_ua
 print i_repl_ua vcas vcasr i_ibcmp_ua
 print i_test_plus_rep_ua i_test_plus_zq_ua i_test_minus_rep_ua i_test_minus_zq_ua step_mismatch_pct
-print i_vdda_ua i_repl_off_ua i_test_off_ua i_ibcmp_off_ua vcasr_off
+print i_vdda_ua i_repl_off_ua i_test_off_ua i_ibcmp_off_ua
 print i_line_code0_ua i_line_code16_ua i_line_code31_ua
 print code_step_ua ctat_share_ua units_code16 code_step_pct
 print supply_change_pct

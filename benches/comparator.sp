@@ -77,6 +77,9 @@ BTK TK 0 v=temper+273.15
 
 .control
 set noaskquit
+; a 1 TOhm shunt on every node lets the transient operating point converge at ss, -40 C
+; with VDDA 2.75 V, where gmin and source stepping both fail
+option rshunt=1e12
 save v(dec) v(clk) v(clk_b) v(ckd) v(outp) v(outn) v(tk) v(vddd) v(vdda) i(vdda) i(vddd) v(xdut.g2p) v(xdut.g2n)
 
 * unbalance both input pairs by three sigma of the kit's threshold mismatch (7 mV um)

@@ -12,6 +12,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CHANNELS = 8
 CONTROLS = ["D4", "D3", "D2", "D1", "D0", "HALF", "BYP", "REN", "AZ", "STEP", "STROBE"]
 LINE_PORTS = " ".join(f"BIAS{index}" for index in range(CHANNELS))
+STEP_AT = 0.2e-6
+STEP_END = 1.5e-6
+STEP_SETTLED = 3e-6
 
 
 class Corner:
@@ -53,7 +56,7 @@ def channels(source_ac=0):
             f"VIN{index} IN{index} CIN{index} 0",
             f"CCPL{index} CIN{index} SRC{index} 1n",
             f"RSRC{index} SRC{index} GEN{index} 15",
-            f"VGEN{index} GEN{index} 0 dc 0" + (f" ac {source_ac}" if source_ac else ""),
+            f"VGEN{index} GEN{index} 0 dc 0 ac {source_ac}",
         ]
     return "\n".join(lines) + "\n"
 
@@ -69,8 +72,10 @@ def frozen(corner, levels):
     if missing:
         raise MeasureError(f"no level given for {', '.join(missing)}")
     lines = ["* frozen controls", "VSUPA VDDA 0 {vdd}", "VGND VSS 0 0", "VSUPD VDDD 0 {vddd}"]
+    lines.append(f".param steplevel={corner.vddd if levels['STEP'] else 0}")
     for name in CONTROLS:
-        lines.append(f"VC{name} {name} 0 {corner.vddd if levels[name] else 0}")
+        level = "{steplevel}" if name == "STEP" else corner.vddd if levels[name] else 0
+        lines.append(f"VC{name} {name} 0 {level}")
     lines.append(f"XANA VDDA VSS VDDD {' '.join(CONTROLS)} DEC ZQ VCAS {LINE_PORTS} pulsebias_analog")
     return "\n".join(lines) + "\n"
 
@@ -104,57 +109,70 @@ def run(corner, name, text, minutes=10):
 
 
 def small_signal(corner, code, temperature=None, tag="ac", sweep=True):
-    """Operating point and .ac of the channels with the controls that the sequencer leaves after DONE."""
+    """Operating point and .ac of the channels with the controls that the sequencer leaves after DONE.
+
+    Each channel's impedance comes from an .ac run in which its own source alone is driven, as a strip drives it."""
     levels = code_levels(code, HALF=1, BYP=0, REN=0, AZ=0, STEP=0, STROBE=0)
     lets = "\n".join(f"let line{index} = i(vline{index})\nprint line{index}" for index in range(CHANNELS))
-    vectors = " ".join(f"v(in{index}) i(vin{index})" for index in range(CHANNELS))
-    lines = f"""{preamble(corner, "pulsebias channels at the calibrated code")}
-{frozen(corner, levels)}
-{channels(source_ac=1)}
-{resistor_pad()}
-.control
-{"" if temperature is None else f"option temp={temperature}"}
-op
-{lets}
-{f"ac dec 40 10meg 1g{chr(10)}wrdata {tag}.txt {vectors}" if sweep else ""}
-.endc
-"""
-    log = run(corner, tag, lines)
-    lines_op = measure.printed_values(log, [f"line{index}" for index in range(CHANNELS)])
-    if not sweep:
-        return [lines_op[f"line{index}"] for index in range(CHANNELS)], []
-    rows = measure.read_table(corner.folder / f"{tag}.txt", 6 * CHANNELS)
-    frequencies = [row[0] for row in rows]
-    impedances = []
+    runs = []
     for index in range(CHANNELS):
-        base = 6 * index
-        voltages = [complex(row[base + 1], row[base + 2]) for row in rows]
-        # The ammeter's current leaves the channel's input, so the input current is its negative
-        currents = [-complex(row[base + 4], row[base + 5]) for row in rows]
-        impedances.append([measure.impedance_at(frequencies, voltages, currents, frequency) for frequency in (100e6, 200e6)])
-    return [lines_op[f"line{index}"] for index in range(CHANNELS)], impedances
-
-
-def step_difference(corner, code, temperature=None):
-    """Replica step less the resistor's step, in volts, at a frozen code without the half-unit leg."""
-    levels = code_levels(code, HALF=0, BYP=1, REN=1, AZ=1, STEP=0, STROBE=0)
-    lines = f"""{preamble(corner, f"pulsebias replica step at code {code}")}
+        runs += [f"alter @vgen{index}[acmag] = 1", "ac dec 40 10meg 1g",
+                 f"wrdata {tag}{index}.txt v(in{index}) i(vin{index})", f"alter @vgen{index}[acmag] = 0"]
+    lines = f"""{preamble(corner, "pulsebias channels at the calibrated code")}
 {frozen(corner, levels)}
 {channels()}
 {resistor_pad()}
 .control
 {"" if temperature is None else f"option temp={temperature}"}
 op
-let replow = v(xana.rep_in)
-let zqlow = v(zq)
-print replow zqlow
-alter vcstep dc={corner.vddd}
-op
-let rephigh = v(xana.rep_in)
-let zqhigh = v(zq)
-print rephigh zqhigh
+{lets}
+{chr(10).join(runs) if sweep else ""}
+.endc
+"""
+    log = run(corner, tag, lines)
+    lines_op = measure.printed_values(log, [f"line{index}" for index in range(CHANNELS)])
+    if not sweep:
+        return [lines_op[f"line{index}"] for index in range(CHANNELS)], []
+    impedances = []
+    for index in range(CHANNELS):
+        rows = measure.read_table(corner.folder / f"{tag}{index}.txt", 6)
+        frequencies = [row[0] for row in rows]
+        voltages = [complex(row[1], row[2]) for row in rows]
+        # The ammeter's current leaves the channel's input, so the input current is its negative
+        currents = [-complex(row[4], row[5]) for row in rows]
+        impedances.append([measure.impedance_at(frequencies, voltages, currents, frequency) for frequency in (100e6, 200e6)])
+    return [lines_op[f"line{index}"] for index in range(CHANNELS)], impedances
+
+
+def step_difference(corner, code, temperature=None):
+    """Replica step less the resistor's step, in volts, at a frozen code without the half-unit leg.
+
+    The low state is the operating point. The high state is reached by a short transient from it, because a fresh
+    operating point of the high state fails to converge at some codes at -40 C."""
+    levels = code_levels(code, HALF=0, BYP=1, REN=1, AZ=1, STEP=0, STROBE=0)
+    text = frozen(corner, levels).replace(
+        "VCSTEP STEP 0 {steplevel}", f"VCSTEP STEP 0 pwl(0 0 {STEP_AT} 0 {STEP_AT + 10e-9} {corner.vddd})")
+    lines = f"""{preamble(corner, f"pulsebias replica step at code {code}")}
+{text}
+{channels()}
+{resistor_pad()}
+.control
+{"" if temperature is None else f"option temp={temperature}"}
+save v(xana.rep_in) v(zq)
+tran 5n {STEP_END}
+meas tran replow find v(xana.rep_in) at={STEP_AT}
+meas tran zqlow find v(zq) at={STEP_AT}
+meas tran rephigh find v(xana.rep_in) at={STEP_END}
+meas tran zqhigh find v(zq) at={STEP_END}
+meas tran repearly find v(xana.rep_in) at={STEP_END - 0.5e-6}
+meas tran zqearly find v(zq) at={STEP_END - 0.5e-6}
 .endc
 """
     log = run(corner, f"dc_code{code}", lines)
-    found = measure.printed_values(log, ["replow", "zqlow", "rephigh", "zqhigh"])
-    return (found["rephigh"] - found["replow"]) - (found["zqhigh"] - found["zqlow"])
+    found = measure.printed_values(log, ["replow", "zqlow", "rephigh", "zqhigh", "repearly", "zqearly"])
+    late = (found["rephigh"] - found["replow"]) - (found["zqhigh"] - found["zqlow"])
+    early = (found["repearly"] - found["replow"]) - (found["zqearly"] - found["zqlow"])
+    if abs(late - early) > STEP_SETTLED:
+        raise MeasureError(f"the step difference at code {code} still moves by {abs(late - early) * 1e6:.1f} uV "
+                           f"in the last 0.5 us")
+    return late

@@ -6,54 +6,8 @@
 * the operating point at 125 C.
 .option rshunt=1e12
 
-* Break copies of the channel and the replica, identical to the cells except that the input bases
-* come out on BASE. Keep them in step with the cells, because copy_error_pct and rep_copy_error_pct
-* only flag a drift.
-.subckt channel_open IN X VCAS VSS BASE
-XQ1a Y BASE VSS VSS npn13G2 Nx=8
-XQ1b Y BASE VSS VSS npn13G2 Nx=8
-XQ1c Y BASE VSS VSS npn13G2 Nx=8
-XQ1d Y BASE VSS VSS npn13G2 Nx=8
-XQ1e Y BASE VSS VSS npn13G2 Nx=8
-XQ1f Y BASE VSS VSS npn13G2 Nx=8
-XQ1g Y BASE VSS VSS npn13G2 Nx=8
-XQ1h Y BASE VSS VSS npn13G2 Nx=8
-XQ2 X VCAS Y VSS npn13G2 Nx=8
-XRA X T VSS rppd w=2u l=8.8u b=0
-XRB1 T VSS VSS rppd w=2u l=44.8u b=0
-XRB2 T VSS VSS rppd w=2u l=44.8u b=0
-XRB3 T VSS VSS rppd w=2u l=44.8u b=0
-XRB4 T VSS VSS rppd w=2u l=44.8u b=0
-XRF1 T IN VSS rppd w=2.5u l=5.25u b=0
-XRF2 T IN VSS rppd w=2.5u l=5.25u b=0
-XRF3 T IN VSS rppd w=2.5u l=5.25u b=0
-XRF4 T IN VSS rppd w=2.5u l=5.25u b=0
-XCF X IN cap_cmim w=35u l=35u
-CwX X VSS 30f
-.ends channel_open
-
-.subckt replica_open IN X VCAS VSS BASE
-XQ1a Y BASE VSS VSS npn13G2 Nx=1
-XQ1b Y BASE VSS VSS npn13G2 Nx=1
-XQ1c Y BASE VSS VSS npn13G2 Nx=1
-XQ1d Y BASE VSS VSS npn13G2 Nx=1
-XQ2 X VCAS Y VSS npn13G2 Nx=1
-XDa X X T VSS npn13G2 Nx=8
-XDb X X T VSS npn13G2 Nx=8
-XDc X X T VSS npn13G2 Nx=8
-XDd X X T VSS npn13G2 Nx=8
-XRB1 T B1 VSS rppd w=2u l=44.8u b=0
-XRB2 B1 B2 VSS rppd w=2u l=44.8u b=0
-XRB3 B2 B3 VSS rppd w=2u l=44.8u b=0
-XRB4 B3 VSS VSS rppd w=2u l=44.8u b=0
-XRF1 T F1 VSS rppd w=2.5u l=5.25u b=0
-XRF2 F1 F2 VSS rppd w=2.5u l=5.25u b=0
-XRF3 F2 F3 VSS rppd w=2.5u l=5.25u b=0
-XRF4 F3 IN VSS rppd w=2.5u l=5.25u b=0
-XCF X IN cap_cmim w=13u l=13u
-XCIN IN VSS cap_cmim w=63.3u l=63.3u
-CwX X VSS 10f
-.ends replica_open
+* The break copies channel_open and replica_open are written by benches/loops.py from the cells
+* themselves: identical but for the input bases, which come out on the extra port BASE.
 
 * cascode bias, 1.8 V_BE of an emitter at 31 uA
 Iref 0 ref 31.25u
@@ -76,19 +30,23 @@ Vinj_ch in_ch base_ch dc 0 ac 1
 Iinj_ch 0 in_ch dc 0 ac 0
 Xch_open in_ch x_ch vcas 0 base_ch channel_open
 Iline_ch 0 x_ch 2.55m
-Cline_ch x_ch 0 150f
+Cline_ch x_ch 0 370f
+Rline_ch x_ch rl_ch 135k
+Cblock_ch rl_ch 0 1u
 
 * channel loop with the strip disconnected, for reference
 Vinj_open in_open base_open dc 0 ac 0
 Iinj_open 0 in_open dc 0 ac 0
 Xch_float in_open x_open vcas 0 base_open channel_open
 Iline_open 0 x_open 2.55m
-Cline_open x_open 0 150f
+Cline_open x_open 0 370f
+Rline_open x_open rl_open 135k
+Cblock_open rl_open 0 1u
 
 * replica loop in auto-zero, test pair at -20 uA
 Itest_az 0 in_az -20u
 Ctest_az in_az 0 50f
-Ccmp_az in_az sw_az 4p
+Ccmp_az in_az sw_az 8p
 Rsw_az sw_az 0 500
 Vinj_az in_az base_az dc 0 ac 0
 Iinj_az 0 in_az dc 0 ac 0
@@ -99,8 +57,8 @@ Cline_az x_az 0 20f
 * replica loop in compare, test pair at +20 uA, comparator input floating
 Itest_cmp 0 in_cmp 20u
 Ctest_cmp in_cmp 0 50f
-Ccmp_cmp in_cmp fl_cmp 4p
-Cfloat_cmp fl_cmp 0 0.85p
+Ccmp_cmp in_cmp fl_cmp 8p
+Cfloat_cmp fl_cmp 0 0.1p
 Rfloat_cmp fl_cmp 0 1g
 Vinj_cmp in_cmp base_cmp dc 0 ac 0
 Iinj_cmp 0 in_cmp dc 0 ac 0

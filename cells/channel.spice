@@ -29,8 +29,9 @@ XRF3 T IN VSS rppd w=2.5u l=5.25u b=0
 XRF4 T IN VSS rppd w=2.5u l=5.25u b=0
 
 * Return C_F to the input base rather than across R_F, so that it cancels C_X for any R_a.
-* 1.84 pF is R_b C_X / R_F for C_X = 0.18 pF, which counts 0.15 pF of line source output.
-XCF X IN cap_cmim w=35u l=35u
+* About 4 pF is R_b C_X / R_F for C_X = 0.40 pF, of which 0.37 pF is the line source's drain.
+* The size was set by .ac against the real line source, so |Z_in| at 100 MHz matches its low-frequency value.
+XCF X IN cap_cmim w=52u l=52u
 
 * wire load
 CwX X VSS 30f

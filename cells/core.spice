@@ -134,6 +134,14 @@ XM71C BIAS7 VBPC S71 VDDA sg13_hv_pmos w=240u l=0.5u ng=32
 XM72C BIAS7 VBPC S72 VDDA sg13_hv_pmos w=240u l=0.5u ng=32
 XM73C BIAS7 VBPC S73 VDDA sg13_hv_pmos w=240u l=0.5u ng=32
 
+* cascode gate decoupling
+* The channel cascodes couple X into VBPC through their gate-drain overlap, and the shared line
+* then moves every channel's current. 20 pF to VDDA holds the node against that at 1 to 100 MHz.
+XCVB1 VBPC VDDA cap_cmim w=57.5u l=57.5u
+XCVB2 VBPC VDDA cap_cmim w=57.5u l=57.5u
+XCVB3 VBPC VDDA cap_cmim w=57.5u l=57.5u
+XCVB4 VBPC VDDA cap_cmim w=57.5u l=57.5u
+
 * replica output
 XMQO SQ PGR VDDA VDDA sg13_hv_pmos w=120u l=1u ng=8
 XMQOC REPL VBPC SQ VDDA sg13_hv_pmos w=60u l=0.5u ng=8

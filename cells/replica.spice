@@ -28,7 +28,7 @@ XRF1 T F1 VSS rppd w=2.5u l=5.25u b=0 $ the channel's four R_F units in series, 
 XRF2 F1 F2 VSS rppd w=2.5u l=5.25u b=0
 XRF3 F2 F3 VSS rppd w=2.5u l=5.25u b=0
 XRF4 F3 IN VSS rppd w=2.5u l=5.25u b=0
-XCF X IN cap_cmim w=13u l=13u $ 0.26 pF keeps Z_in resistive to 100 MHz
+XCF X IN cap_cmim w=16.2u l=16.2u $ 0.4 pF, R_b C_X / R_F with the 4-unit line's drain in C_X
 
 * Hold REP_IN with 6 pF to keep the loop stable once the comparator input floats.
 XCIN IN VSS cap_cmim w=63.3u l=63.3u

@@ -8,4 +8,4 @@ voltage. Raising the cascode bias from 0.25 V to 0.4 V above VB only brought the
 
 ## Fix
 A PMOS source mirrored from IBIAS now supplies half of each side's current, so the load resistors are 1.5 times
-larger for a smaller drop. The same crossing now prints a gain of 342 (630 at typical) with no added supply current.
+larger for a smaller drop. The same crossing now prints a gain of 342 (624 at typical) with no added supply current.
