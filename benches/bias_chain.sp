@@ -45,11 +45,11 @@ XPTAT PA PB PG VBP IPDAC IPCTAT IPCASC VDDA VSS ptat_core
 XCORE PG VBP PA PB PGL PGC PGR VBPC BIAS0 BIAS1 BIAS2 BIAS3 BIAS4 BIAS5 BIAS6 BIAS7 REPL
 + TPG TNG REP_IN ZQ SINKR SINKZ VDDA VSS core
 XDAC IPDAC D0 D1 D2 D3 D4 HALF VCAS PGL IREFR VSS trim_dac
-XCTAT IPCTAT PGL IREFR VCAS VSS ctat_ref
+XCTAT IPCTAT PGL IREFR ICTT VCAS VSS ctat_ref
 XCASC IPCASC IPDAC REN REN_B VCAS VCAS VCASR VCASR VBPC VDDA VSS casc_bias
 XDIST PGL PGC PGR IREFR BIAS0 BIAS1 BIAS2 BIAS3 BIAS4 BIAS5 BIAS6 BIAS7 REPL
 + BYP BYP_B REN REN_B VDDA VSS dist_mirror
-XTEST REP_IN ZQ STEP STEP_B REN REN_B IPDAC TPG TNG SINKR SINKZ IBCMP VDDA VSS test_pair
+XTEST REP_IN ZQ STEP STEP_B REN REN_B IPDAC ICTT TPG TNG SINKR SINKZ IBCMP VDDA VSS test_pair
 
 * channel stand-ins
 * 200 Ohm on an npn diode holds X near 1.35 V over the code range

@@ -15,6 +15,9 @@ LINE_PORTS = " ".join(f"BIAS{index}" for index in range(CHANNELS))
 STEP_AT = 0.2e-6
 STEP_END = 1.5e-6
 STEP_SETTLED = 3e-6
+# Longer steps across a control edge drive the kit HBT's self-heating node to NaN at -40 C
+MAX_STEP = 1e-9
+POWER_UP = 4e-6
 
 
 class Corner:
@@ -66,18 +69,84 @@ def resistor_pad():
     return "* external resistor\nRZQ ZQ ZQFAR 240\nVZQFAR ZQFAR 0 1.0\nCPAD ZQ 0 2p\n"
 
 
-def frozen(corner, levels):
-    """The analog top with its control inputs held at logic levels, as the sequencer leaves them."""
+def frozen(corner, levels, waves=None):
+    """The analog top with its control inputs held at logic levels, as the sequencer leaves them.
+
+    waves gives a source value in place of a level, for a control that moves during a run."""
+    waves = waves or {}
     missing = [name for name in CONTROLS if name not in levels]
     if missing:
         raise MeasureError(f"no level given for {', '.join(missing)}")
     lines = ["* frozen controls", "VSUPA VDDA 0 {vdd}", "VGND VSS 0 0", "VSUPD VDDD 0 {vddd}"]
-    lines.append(f".param steplevel={corner.vddd if levels['STEP'] else 0}")
     for name in CONTROLS:
-        level = "{steplevel}" if name == "STEP" else corner.vddd if levels[name] else 0
-        lines.append(f"VC{name} {name} 0 {level}")
+        lines.append(f"VC{name} {name} 0 {waves.get(name, corner.vddd if levels[name] else 0)}")
     lines.append(f"XANA VDDA VSS VDDD {' '.join(CONTROLS)} DEC ZQ VCAS {LINE_PORTS} pulsebias_analog")
     return "\n".join(lines) + "\n"
+
+
+def edge(corner, start, end, offset=0.0):
+    """A control edge at STEP_AT after offset, from one logic level to the other."""
+    low, high = (corner.vddd if start else 0), (corner.vddd if end else 0)
+    return f"pwl(0 {low} {offset + STEP_AT} {low} {offset + STEP_AT + 10e-9} {high})"
+
+
+def frozen_transient(corner, name, levels, moving, loads, probes, measures, temperature=None, supply=None):
+    """A short transient of the frozen top in which the controls named in moving switch at STEP_AT.
+
+    It starts from the operating point. Where that fails to converge, as it does at some codes at -40 C when the
+    kit HBT's self-heating stalls, the run is repeated from a supply ramp, with every time shifted by POWER_UP,
+    and with other step limits.
+    measures(offset) gives the .meas lines. Returns the log, and the state at the end as .nodeset lines."""
+    # Each later attempt starts from a supply ramp; the step limits differ because a NaN in the HBT's self-heating
+    # node at a control edge comes and goes with the exact time points
+    attempts = [(0.0, MAX_STEP), (POWER_UP, MAX_STEP), (POWER_UP, 2 * MAX_STEP), (POWER_UP, MAX_STEP / 2)]
+    for number, (offset, max_step) in enumerate(attempts):
+        waves = {control: edge(corner, start, end, offset) for control, (start, end) in moving.items()}
+        text = frozen(corner, levels, waves)
+        analog = supply if supply is not None else "{vdd}"
+        if offset:
+            text = text.replace("VSUPA VDDA 0 {vdd}", f"VSUPA VDDA 0 pwl(0 0 {POWER_UP / 2} {analog})")
+            text = text.replace("VSUPD VDDD 0 {vddd}", f"VSUPD VDDD 0 pwl(0 0 {POWER_UP / 2} {corner.vddd})")
+        else:
+            text = text.replace("VSUPA VDDA 0 {vdd}", f"VSUPA VDDA 0 {analog}")
+        lines = f"""{preamble(corner, f"pulsebias frozen transient {name}")}
+{text}
+{loads}
+{resistor_pad()}
+.control
+{"" if temperature is None else f"option temp={temperature}"}
+save {probes}
+tran 5n {offset + STEP_END + 20e-9} 0 {max_step}{" uic" if offset else ""}
+{measures(offset)}
+wrnodev {name}_state.ic
+.endc
+"""
+        try:
+            log = run(corner, f"{name}_try{number}" if number else name, lines)
+            break
+        except MeasureError:
+            if number == len(attempts) - 1:
+                raise
+            print(f"note: {name} failed at attempt {number + 1}, so it is run again from a supply ramp", flush=True)
+    state = corner.folder / f"{name}_state.ic"
+    nodes = [line.replace(".ic ", ".nodeset ", 1) for line in state.read_text().split("\n") if line.startswith(".ic ")]
+    if not nodes:
+        raise MeasureError(f"{state} holds no node voltages")
+    target = corner.folder / f"{name}_state.nodeset"
+    target.write_text("* node voltages at the end of the run\n" + "\n".join(nodes) + "\n")
+    return log, target
+
+
+def settled_state(corner, levels, tag, temperature=None, with_channels=True, supply=None):
+    """Node voltages of the frozen state as .nodeset lines, reached by a transient from the calibration state.
+
+    An operating point solved from scratch with the replica off fails to converge at -40 C, where the kit HBT's
+    self-heating stalls, so later runs start from these values."""
+    # The filter bypass carries no DC current, so closing it here only settles the lines faster
+    _, state = frozen_transient(corner, f"{tag}_state", levels | {"BYP": 1, "REN": 1}, {"REN": (1, levels["REN"])},
+                                channels() if with_channels else line_loads(), "v(zq)", lambda offset: "",
+                                temperature, supply)
+    return state
 
 
 def code_levels(code, **others):
@@ -113,6 +182,7 @@ def small_signal(corner, code, temperature=None, tag="ac", sweep=True):
 
     Each channel's impedance comes from an .ac run in which its own source alone is driven, as a strip drives it."""
     levels = code_levels(code, HALF=1, BYP=0, REN=0, AZ=0, STEP=0, STROBE=0)
+    state = settled_state(corner, levels, tag, temperature)
     lets = "\n".join(f"let line{index} = i(vline{index})\nprint line{index}" for index in range(CHANNELS))
     runs = []
     for index in range(CHANNELS):
@@ -122,6 +192,7 @@ def small_signal(corner, code, temperature=None, tag="ac", sweep=True):
 {frozen(corner, levels)}
 {channels()}
 {resistor_pad()}
+.include {state}
 .control
 {"" if temperature is None else f"option temp={temperature}"}
 op
@@ -144,31 +215,25 @@ op
     return [lines_op[f"line{index}"] for index in range(CHANNELS)], impedances
 
 
-def step_difference(corner, code, temperature=None):
+def line_loads():
+    """Resistors in place of the channels, holding each X near its working level, for runs that need no channel."""
+    return "* channel stand-ins\n" + "".join(f"RLOAD{index} BIAS{index} VSS 550\n" for index in range(CHANNELS)) + "CVCAS VCAS VSS 1p\n"
+
+
+def step_difference(corner, code, temperature=None, with_channels=True):
     """Replica step less the resistor's step, in volts, at a frozen code without the half-unit leg.
 
     The low state is the operating point. The high state is reached by a short transient from it, because a fresh
     operating point of the high state fails to converge at some codes at -40 C."""
     levels = code_levels(code, HALF=0, BYP=1, REN=1, AZ=1, STEP=0, STROBE=0)
-    text = frozen(corner, levels).replace(
-        "VCSTEP STEP 0 {steplevel}", f"VCSTEP STEP 0 pwl(0 0 {STEP_AT} 0 {STEP_AT + 10e-9} {corner.vddd})")
-    lines = f"""{preamble(corner, f"pulsebias replica step at code {code}")}
-{text}
-{channels()}
-{resistor_pad()}
-.control
-{"" if temperature is None else f"option temp={temperature}"}
-save v(xana.rep_in) v(zq)
-tran 5n {STEP_END}
-meas tran replow find v(xana.rep_in) at={STEP_AT}
-meas tran zqlow find v(zq) at={STEP_AT}
-meas tran rephigh find v(xana.rep_in) at={STEP_END}
-meas tran zqhigh find v(zq) at={STEP_END}
-meas tran repearly find v(xana.rep_in) at={STEP_END - 0.5e-6}
-meas tran zqearly find v(zq) at={STEP_END - 0.5e-6}
-.endc
-"""
-    log = run(corner, f"dc_code{code}", lines)
+
+    def measures(offset):
+        times = {"low": offset + STEP_AT, "high": offset + STEP_END, "early": offset + STEP_END - 0.5e-6}
+        return "\n".join(f"meas tran {kind}{state} find v({node}) at={time}"
+                         for state, time in times.items() for kind, node in (("rep", "xana.rep_in"), ("zq", "zq")))
+
+    log, _ = frozen_transient(corner, f"dc_code{code}", levels, {"STEP": (0, 1)},
+                              channels() if with_channels else line_loads(), "v(xana.rep_in) v(zq)", measures, temperature)
     found = measure.printed_values(log, ["replow", "zqlow", "rephigh", "zqhigh", "repearly", "zqearly"])
     late = (found["rephigh"] - found["replow"]) - (found["zqhigh"] - found["zqlow"])
     early = (found["repearly"] - found["replow"]) - (found["zqearly"] - found["zqlow"])
@@ -176,3 +241,28 @@ meas tran zqearly find v(zq) at={STEP_END - 0.5e-6}
         raise MeasureError(f"the step difference at code {code} still moves by {abs(late - early) * 1e6:.1f} uV "
                            f"in the last 0.5 us")
     return late
+
+
+def settled_lines(corner, code, supply=None):
+    """Line currents in the state after DONE at one supply, from an operating point started at the settled state.
+
+    A DC sweep of VDDA loses its operating point at -40 C, where the kit HBT's self-heating stalls, so each supply
+    is solved on its own."""
+    supply = corner.vdd if supply is None else supply
+    levels = code_levels(code, HALF=1, BYP=0, REN=0, AZ=0, STEP=0, STROBE=0)
+    tag = f"lines_code{code}_{supply * 1000:.0f}mv"
+    state = settled_state(corner, levels, tag, supply=supply)
+    lets = "\n".join(f"let line{index} = i(vline{index})\nprint line{index}" for index in range(CHANNELS))
+    lines = f"""{preamble(corner, f"pulsebias line currents at code {code}, VDDA {supply} V")}
+{frozen(corner, levels).replace("VSUPA VDDA 0 {vdd}", f"VSUPA VDDA 0 {supply}")}
+{channels()}
+{resistor_pad()}
+.include {state}
+.control
+op
+{lets}
+.endc
+"""
+    log = run(corner, tag, lines)
+    found = measure.printed_values(log, [f"line{index}" for index in range(CHANNELS)])
+    return [found[f"line{index}"] for index in range(CHANNELS)]

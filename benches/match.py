@@ -16,13 +16,14 @@ def main():
         print("note: no mismatch seed given, so this run is the nominal circuit")
 
     # Search the code
-    crossing, code, _ = measure.crossing(lambda trial: decks.step_difference(corner, trial))
+    # The channels do not load the replica's reference, so the search runs without them
+    crossing, code, _ = measure.crossing(lambda trial: decks.step_difference(corner, trial, with_channels=False))
     print(f"crossing = {crossing:.3f}")
     code = min(max(code, 0), 31)
     print(f"cal_code = {code}")
 
     # Line currents at that code
-    lines, _ = decks.small_signal(corner, code, tag="lines", sweep=False)
+    lines = decks.settled_lines(corner, code)
     mean = sum(lines) / len(lines)
     for index, current in enumerate(lines):
         print(f"line{index}_ma = {current * 1e3:.5f}")

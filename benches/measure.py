@@ -152,20 +152,19 @@ def crossing(evaluate, lowest=0, highest=31):
                 raise MeasureError(f"code {code} gave {seen[code]}")
         return seen[code]
 
-    if value(lowest) <= 0:
-        below, above = lowest, lowest + 1
-        kept = lowest - 1
-    elif value(highest) > 0:
-        below, above = highest - 1, highest
-        kept = highest
+    # Bisect first: for a falling function the ends are evaluated only when the crossing lies beyond them
+    low, high = lowest, highest
+    while high - low > 1:
+        middle = (low + high) // 2
+        if value(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    if low == lowest and value(lowest) <= 0:
+        below, above, kept = lowest, lowest + 1, lowest - 1
+    elif high == highest and value(highest) > 0:
+        below, above, kept = highest - 1, highest, highest
     else:
-        low, high = lowest, highest
-        while high - low > 1:
-            middle = (low + high) // 2
-            if value(middle) > 0:
-                low = middle
-            else:
-                high = middle
         below, above, kept = low, high, low
     slope = value(above) - value(below)
     if slope >= 0:

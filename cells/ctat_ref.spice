@@ -1,5 +1,5 @@
 * ctat reference
-.subckt ctat_ref IP ICT ICTR VCAS VSS
+.subckt ctat_ref IP ICT ICTR ICTT VCAS VSS
 
 * V_BE sense
 * The npn cascode holds the sensing device's V_CE near 0.5 V. Without it the
@@ -18,4 +18,10 @@ XRC2 RC1 VSS VSS rppd w=0.5u l=89.8u b=0
 XNFR ICTR IP RTR VSS sg13_hv_nmos w=40u l=1u ng=4
 XRR RTR RR1 VSS rppd w=0.5u l=89.8u b=0
 XRR2 RR1 VSS VSS rppd w=0.5u l=89.8u b=0
+
+* test pair copy
+* About 12 uA at typ. It cancels the temperature slope of the PTAT share in the test pair's reference.
+XNFT ICTT IP RTT VSS sg13_hv_nmos w=40u l=1u ng=4
+XRT RTT RT1 VSS rppd w=0.5u l=53.7u b=0
+XRT2 RT1 VSS VSS rppd w=0.5u l=53.7u b=0
 .ends ctat_ref

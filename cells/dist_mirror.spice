@@ -17,6 +17,11 @@ XNE IREFR REN PGR VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XPE IREFR REN_B PGR VDDA sg13_hv_pmos w=8u l=0.45u ng=2
 XPU PGR REN VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1
 
+* replica keep-alive
+* Feed the idle replica about 1 uA while REN is low. Its HBTs at zero current stall the kit model's
+* self-heating at -40 C, and the operating point after DONE then fails to converge.
+XPK REPL REN VDDA VDDA sg13_hv_pmos w=0.5u l=40u ng=1
+
 * wire loads
 CwPC PGC VDDA 200f
 CwB0 BIAS0 VSS 50f

@@ -35,11 +35,11 @@ XPTAT PA PB PG VBP IPDAC IPCTAT IPCASC VDDA VSS ptat_core
 XCORE PG VBP PA PB PGL PGC PGR VBPC BIAS0 BIAS1 BIAS2 BIAS3 BIAS4 BIAS5 BIAS6 BIAS7 REPL
 + TPG TNG REP_IN ZQ SINKR SINKZ VDDA VSS core
 XDAC IPDAC HD0 HD1 HD2 HD3 HD4 HHALF VCAS PGL IREFR VSS trim_dac
-XCTAT IPCTAT PGL IREFR VCAS VSS ctat_ref
+XCTAT IPCTAT PGL IREFR ICTT VCAS VSS ctat_ref
 XCASC IPCASC IPDAC HREN HREN_B VCAS VCAS VCASR VCASR VBPC VDDA VSS casc_bias
 XDIST PGL PGC PGR IREFR BIAS0 BIAS1 BIAS2 BIAS3 BIAS4 BIAS5 BIAS6 BIAS7 REPL
 + HBYP HBYP_B HREN HREN_B VDDA VSS dist_mirror
-XTEST REP_IN ZQ HSTEP HSTEP_B HREN HREN_B IPDAC TPG TNG SINKR SINKZ IBCMP VDDA VSS test_pair
+XTEST REP_IN ZQ HSTEP HSTEP_B HREN HREN_B IPDAC ICTT TPG TNG SINKR SINKZ IBCMP VDDA VSS test_pair
 
 * replica
 XREP REP_IN REPL VCASR VSS replica
