@@ -8,7 +8,7 @@ CORNER  ?= typ
 
 COSIM := build/cosim/cal_seq.so
 
-.PHONY: all cosim tables typ cal drift startup supply match loops test unit signoff layout model datasheet clean
+.PHONY: all cosim tables typ cal drift startup supply match loops comparator test unit layout model datasheet clean
 
 all: cosim
 
@@ -48,8 +48,12 @@ startup supply match loops: cosim
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Short tests, then the whole sign-off
-test: cosim unit
+# Comparator noise and offset at every corner, which no row judges
+comparator: cosim
+	$(SIGNOFF) sim $(CONFIG) comparator
+
+# Short tests, the comparator's figures, then the whole sign-off
+test: cosim unit comparator
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
 
