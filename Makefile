@@ -51,6 +51,7 @@ unit:
 # Comparator noise and offset at every corner, which no row judges
 comparator: cosim
 	$(SIGNOFF) sim $(CONFIG) comparator
+	grep -H "offset_uv =\|noise_uv =" build/signoff/$(notdir $(basename $(CONFIG))).sim.comparator/spec/comparator/*/run.log
 
 # Short tests, the comparator's figures, then the whole sign-off
 test: cosim unit comparator

@@ -177,7 +177,7 @@ def run(corner, name, text, minutes=10):
     return output
 
 
-def small_signal(corner, code, temperature=None, tag="ac", sweep=True):
+def small_signal(corner, code, temperature=None, tag="ac", sweep=True, measured=tuple(range(CHANNELS))):
     """Operating point and .ac of the channels with the controls that the sequencer leaves after DONE.
 
     Each channel's impedance comes from an .ac run in which its own source alone is driven, as a strip drives it."""
@@ -185,7 +185,7 @@ def small_signal(corner, code, temperature=None, tag="ac", sweep=True):
     state = settled_state(corner, levels, tag, temperature)
     lets = "\n".join(f"let line{index} = i(vline{index})\nprint line{index}" for index in range(CHANNELS))
     runs = []
-    for index in range(CHANNELS):
+    for index in measured:
         runs += [f"alter @vgen{index}[acmag] = 1", "ac dec 40 10meg 1g",
                  f"wrdata {tag}{index}.txt v(in{index}) i(vin{index})", f"alter @vgen{index}[acmag] = 0"]
     lines = f"""{preamble(corner, "pulsebias channels at the calibrated code")}
@@ -205,7 +205,7 @@ op
     if not sweep:
         return [lines_op[f"line{index}"] for index in range(CHANNELS)], []
     impedances = []
-    for index in range(CHANNELS):
+    for index in measured:
         rows = measure.read_table(corner.folder / f"{tag}{index}.txt", 6)
         frequencies = [row[0] for row in rows]
         voltages = [complex(row[1], row[2]) for row in rows]

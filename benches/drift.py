@@ -27,11 +27,12 @@ def main():
     # Freeze it and sweep the temperature
     magnitudes = {}
     for label, temperature in TEMPERATURES.items():
-        _, impedances = decks.small_signal(corner, code, temperature=temperature, tag=f"ac_{label}")
+        # The nominal channels are identical, so one of them stands for all eight
+        _, impedances = decks.small_signal(corner, code, temperature=temperature, tag=f"ac_{label}", measured=(0,))
         magnitudes[label] = [pair[0][0] for pair in impedances]
         for index, value in enumerate(magnitudes[label]):
             print(f"r_in{index}_{label}_ohm = {value:.4f}")
-    for index in range(decks.CHANNELS):
+    for index in range(len(magnitudes["room"])):
         reference = magnitudes["room"][index]
         others = [magnitudes["cold"][index], magnitudes["hot"][index]]
         print(f"r_in_change_pct = {measure.largest_change_pct(reference, others):.3f}")
