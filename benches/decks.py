@@ -18,6 +18,8 @@ STEP_SETTLED = 3e-6
 # Longer steps across a control edge drive the kit HBT's self-heating node to NaN at -40 C
 MAX_STEP = 1e-9
 POWER_UP = 4e-6
+LINES_END = 3.5e-6
+LINES_SETTLED = 5e-4
 
 
 class Corner:
@@ -90,13 +92,14 @@ def edge(corner, start, end, offset=0.0):
     return f"pwl(0 {low} {offset + STEP_AT} {low} {offset + STEP_AT + 10e-9} {high})"
 
 
-def frozen_transient(corner, name, levels, moving, loads, probes, measures, temperature=None, supply=None):
+def frozen_transient(corner, name, levels, moving, loads, probes, measures, temperature=None, supply=None, end=None):
     """A short transient of the frozen top in which the controls named in moving switch at STEP_AT.
 
     It starts from the operating point. Where that fails to converge, as it does at some codes at -40 C when the
     kit HBT's self-heating stalls, the run is repeated from a supply ramp, with every time shifted by POWER_UP,
     and with other step limits.
     measures(offset) gives the .meas lines. Returns the log, and the state at the end as .nodeset lines."""
+    end = STEP_END if end is None else end
     # Each later attempt starts from a supply ramp; the step limits differ because a NaN in the HBT's self-heating
     # node at a control edge comes and goes with the exact time points
     attempts = [(0.0, MAX_STEP), (POWER_UP, MAX_STEP), (POWER_UP, 2 * MAX_STEP), (POWER_UP, MAX_STEP / 2)]
@@ -116,7 +119,7 @@ def frozen_transient(corner, name, levels, moving, loads, probes, measures, temp
 .control
 {"" if temperature is None else f"option temp={temperature}"}
 save {probes}
-tran 5n {offset + STEP_END + 20e-9} 0 {max_step}{" uic" if offset else ""}
+tran 5n {offset + end + 20e-9} 0 {max_step}{" uic" if offset else ""}
 {measures(offset)}
 wrnodev {name}_state.ic
 .endc
@@ -244,14 +247,30 @@ def step_difference(corner, code, temperature=None, with_channels=True):
 
 
 def settled_lines(corner, code, supply=None):
-    """Line currents in the state after DONE at one supply, from an operating point started at the settled state.
+    """Line currents in the state after DONE at one supply.
 
-    A DC sweep of VDDA loses its operating point at -40 C, where the kit HBT's self-heating stalls, so each supply
-    is solved on its own."""
+    They are read at the end of a transient that walks REN low from the calibration state with the filter bypass
+    closed, which carries no DC current. Where they still move by more than LINES_SETTLED over its last
+    microsecond, an operating point started from the transient's end state gives them. A DC sweep of VDDA loses its
+    operating point at -40 C, where the kit HBT's self-heating stalls, so each supply is solved on its own."""
     supply = corner.vdd if supply is None else supply
     levels = code_levels(code, HALF=1, BYP=0, REN=0, AZ=0, STEP=0, STROBE=0)
     tag = f"lines_code{code}_{supply * 1000:.0f}mv"
-    state = settled_state(corner, levels, tag, supply=supply)
+
+    def measures(offset):
+        return "\n".join(f"meas tran late{index} find i(vline{index}) at={offset + LINES_END}\n"
+                         f"meas tran early{index} find i(vline{index}) at={offset + LINES_END - 1e-6}"
+                         for index in range(CHANNELS))
+
+    saves = " ".join(f"i(vline{index})" for index in range(CHANNELS))
+    log, state = frozen_transient(corner, f"{tag}_state", levels | {"BYP": 1, "REN": 1}, {"REN": (1, 0)}, channels(),
+                                  saves, measures, supply=supply, end=LINES_END)
+    found = measure.printed_values(log, [f"{kind}{index}" for kind in ("late", "early") for index in range(CHANNELS)])
+    late = [found[f"late{index}"] for index in range(CHANNELS)]
+    if measure.agree(late, [found[f"early{index}"] for index in range(CHANNELS)], LINES_SETTLED):
+        return late
+
+    print(f"note: the line currents at code {code} and {supply} V were still moving, so an operating point gives them", flush=True)
     lets = "\n".join(f"let line{index} = i(vline{index})\nprint line{index}" for index in range(CHANNELS))
     lines = f"""{preamble(corner, f"pulsebias line currents at code {code}, VDDA {supply} V")}
 {frozen(corner, levels).replace("VSUPA VDDA 0 {vdd}", f"VSUPA VDDA 0 {supply}")}

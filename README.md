@@ -30,14 +30,39 @@ channel lines carry sixteen times the replica's current.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads; the core is not drawn yet. Each names the
-run that made it.
+Every figure below comes from the schematic with estimated wire loads, since the core is not drawn yet. All of them
+were printed by `signoff run signoff/pulsebias.toml` inside `.ci/run`, run in a clean clone of commit d0d7318 on
+2026-12-22, except the comparator rows, which `make comparator` printed in the same run. The four corners are those
+of the locked limits: typ (tt, 2.5 V, 27 C), slow_cold and slow_hot (ss, 2.25 V, -40 and 125 C, passives and HBTs
+wcs) and fast_cold (ff, 2.75 V, -40 C, bcs).
 
-| figure | limit | typ | slow_cold | slow_hot | fast_cold | run |
-|---|---|---|---|---|---|---|
-| RESULTS_TABLE | | | | | | |
+| figure | limit | typ | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| R_in of every channel, \|Z_in\| at 100 MHz after calibration (Ohm) | 13.5 to 16.5 | 15.16 | 15.03 | 15.18 | 15.02 |
+| phase of Z_in at 100 MHz (deg) | | -0.46 | -0.65 | -0.59 | -0.38 |
+| code found by the search | | 16 | 23 | 25 | 9 |
+| code error against the frozen-code search of the replica (LSB) | at most 1, typ | 0 | 0 | 0 | 0 |
+| DONE after the end of the 10 us ramp (us) | at most 10 | 8.454 | 8.455 | 8.455 | 8.454 |
+| steady power after DONE, channel lines excluded (mW) | at most 0.7, typ | 0.355 | 0.237 | 0.513 | 0.313 |
+| replica X with -20 / +20 uA test current, lowest over the search (V) | in its window | 1.476 / 1.353 | 1.638 / 1.531 | 1.250 / 1.098 | 1.621 / 1.514 |
+| PTAT core settling after the ramp (us) | at most 5 | 0 | 0 | 0 | 0 |
+| R_in change from -40 to 125 C, 27 C code frozen (%) | at most 8, typ | 2.63 | | | |
+| line current change from 2.25 to 2.75 V, code frozen (%) | at most 2 | 0.059 | 0.080 | 0.089 | 0.062 |
+| channel 0 against the mean of eight, sigma over 30 mismatch samples (%) | at most 1 | 0.176 | see below | see below | see below |
+| codes found over the 30 mismatch samples | 1 to 30 (stretch) | 11 to 24 | see below | see below | see below |
+| smallest phase margin of every loop (deg) | at least 45 | see below | see below | see below | see below |
+| comparator offset after auto-zero, three-sigma pair offsets (uV) | | 13.5 | 11.1 | 15.8 | 13.5 |
+| comparator input-referred noise, estimate from .noise plus kT/C (uV rms) | below 75 | 48.1 | 40.5 | 56.7 | 42.1 |
 
-Open items (rows not met and parts not built) are listed, with their reasons, in `signoff/pending`, which CI prints.
+The run of commit d0d7318 was stopped during the match bench, after all 30 typical samples, because a slow_cold
+sample lost an operating point; the line-current measurement was then made robust. The match and loop figures of the
+other corners are printed by the CI run of the current commit (`build/signoff/pulsebias/spec/table.md`), which this
+README does not quote yet.
+
+A PTAT core that reaches 99 % of its current before the ramp ends prints a settling time of 0. The R_in stretch row
+(within 5 %) holds at every corner. The Python model, the logic bench, the reset test and the OpenROAD flow are not
+built yet, so their rows are open; `signoff/pending` lists them and every other open item with its reason, and CI
+prints it. The sign-off's verdict for this commit is therefore SIGNOFF OPEN, not PASS.
 
 ## Getting started
 
@@ -49,7 +74,8 @@ make test    # the project's short tests, then the whole sign-off
 ```
 
 `make cal TEMP=125 CORNER=slow` runs one calibration at a process corner (typ, slow or fast, with its supply and
-passives) and any temperature. `make drift` freezes the 27 C code and sweeps -40 to 125 C. `make startup`,
+passives) and any temperature. `make drift` freezes the 27 C code and sweeps -40 to 125 C. `make comparator`
+prints the comparator's decisions, offset and noise estimate at every corner. `make startup`,
 `make supply`, `make match` and `make loops` run one bench at the corner given by `CORNER` (typ, slow_cold, slow_hot or
 fast_cold). `make tables` writes the gm/ID tables of the sg13_hv devices and the current-density table of npn13G2 into
 `build/tables` from the sweeps in `sizing/`. `make layout`, `make model` and `make datasheet` stop with a message,

@@ -1,0 +1,12 @@
+# Line currents of a mismatch sample lost their operating point
+
+## Failure
+The match bench first took the line currents from an operating point started at the settled state's node voltages.
+In CI, mismatch sample 4 at slow_cold (code 27, 2.25 V) failed that operating point with NaN in the kit HBT's
+temperature limiting and "Transient op failed", although the transient that walked REN low had run cleanly. One failed
+sample voids the matching row.
+
+## Fix
+The line currents are now read at the end of that transient, run to 3.5 us with the filter bypass closed, and
+accepted when they moved by less than 0.05 % over its last microsecond. The operating point is only a fallback. The
+same sample then gave its line currents in 38 s without the fallback.
