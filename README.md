@@ -31,8 +31,9 @@ channel lines carry sixteen times the replica's current.
 ## Results
 
 Every figure below comes from the schematic with estimated wire loads, since the core is not drawn yet. All of them
-were printed by `signoff run signoff/pulsebias.toml` inside `.ci/run`, run in a clean clone of commit d0d7318 on
-2026-12-22, except the comparator rows, which `make comparator` printed in the same run. The four corners are those
+were printed by `signoff run signoff/pulsebias.toml` inside `.ci/run`, run in a clean clone of commit 5753882 on
+2026-12-22, except the comparator rows, which `make comparator` printed in the same run, and the typical match
+figures, which come from the same bench in the run of commit d0d7318. The four corners are those
 of the locked limits: typ (tt, 2.5 V, 27 C), slow_cold and slow_hot (ss, 2.25 V, -40 and 125 C, passives and HBTs
 wcs) and fast_cold (ff, 2.75 V, -40 C, bcs).
 
@@ -47,7 +48,7 @@ wcs) and fast_cold (ff, 2.75 V, -40 C, bcs).
 | replica X with -20 / +20 uA test current, lowest over the search (V) | in its window | 1.476 / 1.353 | 1.638 / 1.531 | 1.250 / 1.098 | 1.621 / 1.514 |
 | PTAT core settling after the ramp (us) | at most 5 | 0 | 0 | 0 | 0 |
 | R_in change from -40 to 125 C, 27 C code frozen (%) | at most 8, typ | 2.63 | | | |
-| line current change from 2.25 to 2.75 V, code frozen (%) | at most 2 | 0.059 | 0.080 | 0.089 | 0.062 |
+| line current change from 2.25 to 2.75 V, code frozen (%) | at most 2 | 0.084 | 0.080 | 0.113 | 0.061 |
 | channel 0 against the mean of eight, sigma over 30 mismatch samples (%) | at most 1 | 0.176 | see below | see below | see below |
 | codes found over the 30 mismatch samples | 1 to 30 (stretch) | 11 to 24 | see below | see below | see below |
 | smallest phase margin of every loop (deg) | at least 45 | see below | see below | see below | see below |
@@ -55,9 +56,8 @@ wcs) and fast_cold (ff, 2.75 V, -40 C, bcs).
 | comparator input-referred noise, estimate from .noise plus kT/C (uV rms) | below 75 | 48.1 | 40.5 | 56.7 | 42.1 |
 
 The run of commit d0d7318 was stopped during the match bench, after all 30 typical samples, because a slow_cold
-sample lost an operating point; the line-current measurement was then made robust. The match and loop figures of the
-other corners are printed by the CI run of the current commit (`build/signoff/pulsebias/spec/table.md`), which this
-README does not quote yet.
+sample lost an operating point; the line-current measurement was then made robust. Figures marked "see below" had not
+been printed when this README was written; `build/signoff/pulsebias/spec/table.md` of a CI run holds them.
 
 A PTAT core that reaches 99 % of its current before the ramp ends prints a settling time of 0. The R_in stretch row
 (within 5 %) holds at every corner. The Python model, the logic bench, the reset test and the OpenROAD flow are not
