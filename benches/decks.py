@@ -257,18 +257,20 @@ def settled_lines(corner, code, supply=None):
     levels = code_levels(code, HALF=1, BYP=0, REN=0, AZ=0, STEP=0, STROBE=0)
     tag = f"lines_code{code}_{supply * 1000:.0f}mv"
 
-    def measures(offset):
-        return "\n".join(f"meas tran late{index} find i(vline{index}) at={offset + LINES_END}\n"
-                         f"meas tran early{index} find i(vline{index}) at={offset + LINES_END - 1e-6}"
-                         for index in range(CHANNELS))
+    def measures_until(end):
+        return lambda offset: "\n".join(f"meas tran late{index} find i(vline{index}) at={offset + end}\n"
+                                        f"meas tran early{index} find i(vline{index}) at={offset + end - 1e-6}"
+                                        for index in range(CHANNELS))
 
     saves = " ".join(f"i(vline{index})" for index in range(CHANNELS))
-    log, state = frozen_transient(corner, f"{tag}_state", levels | {"BYP": 1, "REN": 1}, {"REN": (1, 0)}, channels(),
-                                  saves, measures, supply=supply, end=LINES_END)
-    found = measure.printed_values(log, [f"{kind}{index}" for kind in ("late", "early") for index in range(CHANNELS)])
-    late = [found[f"late{index}"] for index in range(CHANNELS)]
-    if measure.agree(late, [found[f"early{index}"] for index in range(CHANNELS)], LINES_SETTLED):
-        return late
+    # A run that had to start from a supply ramp may still be settling, so a longer one follows before the fallback
+    for end in (LINES_END, 3 * LINES_END):
+        log, state = frozen_transient(corner, f"{tag}_state" if end == LINES_END else f"{tag}_long", levels | {"BYP": 1, "REN": 1},
+                                      {"REN": (1, 0)}, channels(), saves, measures_until(end), supply=supply, end=end)
+        found = measure.printed_values(log, [f"{kind}{index}" for kind in ("late", "early") for index in range(CHANNELS)])
+        late = [found[f"late{index}"] for index in range(CHANNELS)]
+        if measure.agree(late, [found[f"early{index}"] for index in range(CHANNELS)], LINES_SETTLED):
+            return late
 
     print(f"note: the line currents at code {code} and {supply} V were still moving, so an operating point gives them", flush=True)
     lets = "\n".join(f"let line{index} = i(vline{index})\nprint line{index}" for index in range(CHANNELS))

@@ -8,5 +8,7 @@ sample voids the matching row.
 
 ## Fix
 The line currents are now read at the end of that transient, run to 3.5 us with the filter bypass closed, and
-accepted when they moved by less than 0.05 % over its last microsecond. The operating point is only a fallback. The
-same sample then gave its line currents in 38 s without the fallback.
+accepted when they moved by less than 0.05 % over its last microsecond. Where the transient had to start from a supply
+ramp and the lines are still settling, a run three times as long follows, and the operating point is only the last
+fallback. Sample 4 then gave its line currents in 38 s from the first transient. Sample 11 at slow_cold (code 31) needed
+the ramp, was still settling at 3.5 us, and its operating point failed as well, which is why the longer run was added.
