@@ -104,7 +104,7 @@ def frozen_transient(corner, name, levels, moving, loads, probes, measures, temp
     # node at a control edge comes and goes with the exact time points
     attempts = [(0.0, MAX_STEP), (POWER_UP, MAX_STEP), (POWER_UP, 2 * MAX_STEP), (POWER_UP, MAX_STEP / 2)]
     for number, (offset, max_step) in enumerate(attempts):
-        waves = {control: edge(corner, start, end, offset) for control, (start, end) in moving.items()}
+        waves = {control: edge(corner, before, after, offset) for control, (before, after) in moving.items()}
         text = frozen(corner, levels, waves)
         analog = supply if supply is not None else "{vdd}"
         if offset:
