@@ -3,10 +3,10 @@
 + TPG TNG REP_IN ZQ SINKR SINKZ VDDA VSS
 
 * ptat mirror
-* 10 uA at the density of the distribution mirror's unit
-XM1 S1 PG VDDA VDDA sg13_hv_pmos w=7.5u l=1u ng=1
+* 10 uA at the distribution mirror's current density, 30 um2 for 0.4 % of current mismatch
+XM1 S1 PG VDDA VDDA sg13_hv_pmos w=15u l=2u ng=2
 XM1C PA VBP S1 VDDA sg13_hv_pmos w=3.75u l=0.5u ng=1
-XM2 S2 PG VDDA VDDA sg13_hv_pmos w=7.5u l=1u ng=1
+XM2 S2 PG VDDA VDDA sg13_hv_pmos w=15u l=2u ng=2
 XM2C PB VBP S2 VDDA sg13_hv_pmos w=3.75u l=0.5u ng=1
 
 * ptat pair
@@ -53,11 +53,14 @@ XRP PE VSS VSS rppd w=2u l=42.4u b=0
 
 * channel reference
 * Cascodes are drawn at half the length to keep VBPC's load near 13 pF
-XMR MR PGL VDDA VDDA sg13_hv_pmos w=30u l=1u ng=2 $ unit, 40 uA at Vov near 0.2 V
+* The references are drawn at twice the outputs' length and width, 120 um2 for 0.4 % of current
+* mismatch. Their length differs from the outputs', which the replica's output shares, so the
+* calibration cancels the ratio error that it brings.
+XMR MR PGL VDDA VDDA sg13_hv_pmos w=60u l=2u ng=4 $ one unit, 40 uA
 XMRC PGL VBPC MR VDDA sg13_hv_pmos w=15u l=0.5u ng=2
 
 * replica reference
-XMQ MQ PGR VDDA VDDA sg13_hv_pmos w=30u l=1u ng=2
+XMQ MQ PGR VDDA VDDA sg13_hv_pmos w=60u l=2u ng=4
 XMQC PGR VBPC MQ VDDA sg13_hv_pmos w=15u l=0.5u ng=2
 
 * channel outputs

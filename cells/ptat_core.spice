@@ -2,12 +2,12 @@
 .subckt ptat_core PA PB PG VBP IDAC ICTAT ICASC VDDA VSS
 
 * output copies
-* at the density of the core mirror and the distribution mirror's unit
-XM3 S3 PG VDDA VDDA sg13_hv_pmos w=7.5u l=1u ng=1
+* at the density and area of the core mirror
+XM3 S3 PG VDDA VDDA sg13_hv_pmos w=15u l=2u ng=2
 XM3C IDAC VBP S3 VDDA sg13_hv_pmos w=3.75u l=0.5u ng=1
-XM4 S4 PG VDDA VDDA sg13_hv_pmos w=7.5u l=1u ng=1
+XM4 S4 PG VDDA VDDA sg13_hv_pmos w=15u l=2u ng=2
 XM4C ICTAT VBP S4 VDDA sg13_hv_pmos w=3.75u l=0.5u ng=1
-XM5 S5 PG VDDA VDDA sg13_hv_pmos w=7.5u l=1u ng=1
+XM5 S5 PG VDDA VDDA sg13_hv_pmos w=15u l=2u ng=2
 XM5C ICASC VBP S5 VDDA sg13_hv_pmos w=3.75u l=0.5u ng=1
 
 * loop amplifier input stage
