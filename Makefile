@@ -8,7 +8,7 @@ CORNER  ?= typ
 
 COSIM := build/cosim/cal_seq.so
 
-.PHONY: all cosim tables typ cal drift startup supply match loops comparator test unit layout model datasheet clean
+.PHONY: all cosim tables typ cal drift startup supply match loops comparator crossings comparator-mismatch test unit layout model datasheet clean
 
 all: cosim
 
@@ -52,6 +52,13 @@ unit:
 comparator: cosim
 	$(SIGNOFF) sim $(CONFIG) comparator
 	grep -H "offset_uv =\|noise_uv =" build/signoff/$(notdir $(basename $(CONFIG))).sim.comparator/spec/comparator/*/run.log
+
+# Records outside CI: the cal bench at the crossing corners, and the comparator's offset over 30 mismatch samples
+crossings: cosim
+	$(SIGNOFF) sim records/crossings.toml cal
+
+comparator-mismatch:
+	$(SIGNOFF) sim records/comparator_mismatch.toml comparator_mismatch
 
 # Short tests, the comparator's figures, then the whole sign-off
 test: cosim unit comparator
