@@ -53,14 +53,13 @@ XRP PE VSS VSS rppd w=2u l=42.4u b=0
 
 * channel reference
 * Cascodes are drawn at half the length to keep VBPC's load near 13 pF
-* The references are drawn at twice the outputs' length and width, 120 um2 for 0.4 % of current
-* mismatch. Their length differs from the outputs', which the replica's output shares, so the
-* calibration cancels the ratio error that it brings.
-XMR MR PGL VDDA VDDA sg13_hv_pmos w=60u l=2u ng=4 $ one unit, 40 uA
+* The references share the outputs' 1 um length: at 2 um their ratio to the outputs moved by 1.10 to
+* 1.16 over the corners and with temperature, which the frozen code does not follow (Design review, review of the changed plan)
+XMR MR PGL VDDA VDDA sg13_hv_pmos w=30u l=1u ng=2 $ one unit, 40 uA at Vov near 0.2 V
 XMRC PGL VBPC MR VDDA sg13_hv_pmos w=15u l=0.5u ng=2
 
 * replica reference
-XMQ MQ PGR VDDA VDDA sg13_hv_pmos w=60u l=2u ng=4
+XMQ MQ PGR VDDA VDDA sg13_hv_pmos w=30u l=1u ng=2
 XMQC PGR VBPC MQ VDDA sg13_hv_pmos w=15u l=0.5u ng=2
 
 * channel outputs
