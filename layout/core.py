@@ -1,0 +1,636 @@
+# Bias matched core layout
+import os
+import sys
+
+kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [kit, kit + "/pycell4klayout-api/source/python"]
+import pya
+import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
+picture = sys.argv[2] if len(sys.argv) > 2 else ""
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("core")
+UM = 1000
+
+LAYERS = {"Activ": (1, 0), "ThickGateOx": (44, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
+          "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0),
+          "V3": (49, 0), "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0),
+          "TM1": (126, 0), "TV2": (133, 0), "TM2": (134, 0)}
+METALS = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
+CUTS = {("M1", "M2"): ("V1", 0.19, 0.29, 0.05, 0.01),
+        ("M2", "M3"): ("V2", 0.19, 0.29, 0.05, 0.01),
+        ("M3", "M4"): ("V3", 0.19, 0.29, 0.05, 0.01),
+        ("M4", "M5"): ("V4", 0.19, 0.29, 0.05, 0.01),
+        ("M5", "TM1"): ("TV1", 0.42, 0.42, 0.42, 0.42),
+        ("TM1", "TM2"): ("TV2", 0.9, 1.06, 0.5, 0.5)}
+
+# Kit sheet resistances (Magic extraction deck, typical), ohm/sq and ohm a cut
+SHEET = {"M1": 0.110, "M2": 0.088, "M3": 0.088, "M4": 0.088, "M5": 0.088,
+         "TM1": 0.018, "TM2": 0.011}
+CUT_OHM = {"V1": 9.0, "V2": 9.0, "V3": 9.0, "V4": 9.0, "TV1": 2.2, "TV2": 1.1}
+
+
+def index(name):
+    number, datatype = LAYERS[name]
+    return layout.layer(number, datatype)
+
+
+def grid(value):
+    # 5 nm drawing grid
+    return int(round(value * 200)) * 5
+
+
+def box(x1, y1, x2, y2):
+    return pya.Box(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2)))
+
+
+# Net-aware metal: vias go wherever two adjacent metals of one net overlap
+metal = {}
+
+
+def wire(net, layer, x1, y1, x2, y2):
+    metal.setdefault((net, layer), pya.Region()).insert(box(x1, y1, x2, y2))
+
+
+def stack(net, layers, x1, y1, x2, y2):
+    for layer in layers:
+        wire(net, layer, x1, y1, x2, y2)
+
+
+def shape(layer, x1, y1, x2, y2):
+    top.shapes(index(layer)).insert(box(x1, y1, x2, y2))
+
+
+def place(pcell, params, x, y, rotation=0):
+    cell = layout.create_cell(pcell, "SG13_dev", params)
+    if cell is None:
+        raise SystemExit("PCell %s not found: SG13_dev not loaded" % pcell)
+    transform = pya.DCplxTrans(1.0, rotation, False, x, y)
+    top.insert(pya.DCellInstArray(cell.cell_index(), transform))
+    return cell
+
+
+labels = []
+
+
+def label(net, layer, x, y):
+    labels.append((net, layer, x, y))
+
+
+# MOS with its own wiring
+# Strips alternate between the even and odd net, each getting its vias in its own
+# band, so that M2 straps across the device pick up one net each.
+def mos(kind, x, y, wf, l, ng, gate, even, odd, even_upper=True, gate_top=True):
+    place(kind, {"w": "%gu" % (wf * ng), "l": "%gu" % l, "ng": ng}, x, y)
+    pitch = l + 0.38
+    upper = (y + 0.55 * wf, y + wf - 0.25)
+    lower = (y + 0.25, y + 0.45 * wf)
+    left, right = x + 0.15, x + 0.15 + ng * pitch
+    bands = {}
+    for strip in range(ng + 1):
+        centre = x + 0.15 + strip * pitch
+        net = even if strip % 2 == 0 else odd
+        band = upper if (strip % 2 == 0) == even_upper else lower
+        bands[net] = band
+        wire(net, "M1", centre - 0.105, band[0], centre + 0.105, band[1])
+    if even == odd:
+        wire(even, "M1", x + 0.07, upper[0], x + 0.23 + ng * pitch, upper[1])
+    for net, band in bands.items():
+        wire(net, "M2", left - 0.2, band[0], right + 0.2, band[1])
+
+    # gate bar
+    if gate_top:
+        bar = (y + wf + 0.35, y + wf + 0.75)
+        reach = (y + wf, bar[1])
+    else:
+        bar = (y - 0.75, y - 0.35)
+        reach = (bar[0], y)
+    for finger in range(ng):
+        g1 = x + 0.34 + finger * pitch
+        shape("GatPoly", g1, reach[0], g1 + l, reach[1])
+        middle = g1 + l / 2
+        shape("Cont", middle - 0.08, bar[0] + 0.12, middle + 0.08, bar[0] + 0.28)
+    shape("GatPoly", x + 0.34, bar[0], x + 0.34 + (ng - 1) * pitch + l, bar[1])
+    start = x + 0.34
+    if gate == even:
+        # dummy: the gate bar runs on to strip 0, which is tied to it in M1
+        start = x + 0.07
+        if gate_top:
+            wire(gate, "M1", x + 0.07, y + wf - 0.3, x + 0.23, bar[1] - 0.05)
+        else:
+            wire(gate, "M1", x + 0.07, bar[0] + 0.05, x + 0.23, y + 0.3)
+    wire(gate, "M1", start, bar[0] + 0.05, x + 0.34 + (ng - 1) * pitch + l, bar[1] - 0.05)
+    return {"left": left, "right": right, "upper": upper, "lower": lower, "bar": bar,
+            "width": ng * pitch + 0.3}
+
+
+def gate_strap(net, x1, x2, bar):
+    wire(net, "M2", x1, bar[0] - 0.05, x2, bar[1] + 0.05)
+
+
+# Via fill
+def cuts(region, size, space, long_side, short_side):
+    placed = pya.Region()
+    pitch = size + space
+    for polygon in region.merged().decompose_convex():
+        frame = polygon.bbox()
+        best = []
+        for ex, ey in ((long_side, short_side), (short_side, long_side)):
+            x1 = frame.left / UM + ex
+            x2 = frame.right / UM - ex
+            y1 = frame.bottom / UM + ey
+            y2 = frame.top / UM - ey
+            nx = int((x2 - x1 - size) / pitch + 1e-6) + 1 if x2 - x1 >= size - 1e-6 else 0
+            ny = int((y2 - y1 - size) / pitch + 1e-6) + 1 if y2 - y1 >= size - 1e-6 else 0
+            if nx * ny <= len(best):
+                continue
+            ox = x1 + int((x2 - x1 - (nx - 1) * pitch - size) * 100 + 1e-6) * 0.005
+            oy = y1 + int((y2 - y1 - (ny - 1) * pitch - size) * 100 + 1e-6) * 0.005
+            best = [box(ox + i * pitch, oy + j * pitch, ox + i * pitch + size, oy + j * pitch + size)
+                    for i in range(nx) for j in range(ny)]
+        for b in best:
+            placed.insert(b)
+    return placed
+
+
+def snap(value, grid=0.005):
+    return round(value / grid) * grid
+
+
+# Mirror array
+# Nine columns of 47.5 um in four tiers of 40 um; the middle column holds the
+# references, every other slot one output and its cascode.
+SX, TY = 47.5, 40.0
+XA, YA = 20.0, 140.0
+MIRROR_Y, CASCODE_Y, TAP_Y = 21.6, 11.0, 19.6
+WF_M, WF_C = 15.0, 7.5
+COLUMNS = [0, 1, 2, 3, 5, 6, 7, 8]
+CENTRE = XA + 4 * SX + SX / 2
+RIGHT_END = XA + 9 * SX
+
+
+def track(channel):
+    return 0.3 + 1.2 * channel, 0.9 + 1.2 * channel
+
+
+sources = []
+
+# slot of each output: channel c holds two point-symmetric pairs
+slots = {}
+for c in range(8):
+    for k, (t, j) in enumerate([(0, COLUMNS[c]), (3, 8 - COLUMNS[c]),
+                                (1, COLUMNS[7 - c]), (2, 8 - COLUMNS[7 - c])]):
+        slots[(t, j)] = (c, k)
+assert len(slots) == 32
+
+
+def vdda_column(x1, x2, y_low, y_high):
+    # tie a dummy stack's bands to the VDDA strap above it
+    wire("VDDA", "M3", x1, y_low, x2, y_high)
+
+
+def dummy_pair(xm, ngm, xc, ngc, y):
+    m = mos("pmosHV", xm, y + MIRROR_Y, WF_M, 1.0, ngm, "VDDA", "VDDA", "VDDA")
+    c = mos("pmosHV", xc, y + CASCODE_Y, WF_C, 0.5, ngc, "VDDA", "VDDA", "VDDA", gate_top=False)
+    stack("VDDA", ["M3", "M4", "M5"], m["left"] - 0.2, m["upper"][0], m["right"] + 0.2, m["upper"][1])
+    middle = (max(m["left"], c["left"]) + min(m["right"], c["right"])) / 2
+    vdda_column(middle - 0.6, middle + 0.6, c["upper"][0], m["upper"][1])
+
+
+centre_bars = {"PGL": -7.0, "MR": -5.0, "MQ": -3.0, "SQ": 3.0, "PGR": 5.0, "REPL": 7.0}
+keepout = pya.Region()
+for net, offset in centre_bars.items():
+    wire(net, "M5", CENTRE + offset - 0.5, YA + 10.0, CENTRE + offset + 0.5, YA + 4 * TY + 2.0)
+    keepout.insert(box(CENTRE + offset - 1.0, YA, CENTRE + offset + 1.0, YA + 4 * TY + 3.0))
+    if net in ("PGL", "PGR", "REPL"):
+        label(net, "M5", CENTRE + offset, YA + 4 * TY + 1.5)
+
+
+def centre_stub(net, x_from, y1, y2):
+    bar = CENTRE + centre_bars[net]
+    wire(net, "M3", min(x_from, bar - 0.5), y1, max(x_from, bar + 0.5), y2)
+    wire(net, "M4", bar - 0.5, y1, bar + 0.5, y2)
+
+
+def reference_pair(y, first, second):
+    # two single-finger references side by side, each with its cascode below
+    names = {"R": ("PGL", "MR"), "Q": ("PGR", "MQ")}
+    for side, which in ((-1, first), (1, second)):
+        gate, node = names[which]
+        xm = CENTRE - 0.5 - 1.68 if side < 0 else CENTRE + 0.5
+        xc = CENTRE - 0.5 - 1.18 if side < 0 else CENTRE + 0.5
+        m = mos("pmosHV", xm, y + MIRROR_Y, WF_M, 1.0, 1, gate, "VDDA", node)
+        sources.append(("XMR" if which == "R" else "XMQ", 20e-6, m))
+        c = mos("pmosHV", xc, y + CASCODE_Y, WF_C, 0.5, 1, "VBPC", node, gate, gate_top=False)
+        stack("VDDA", ["M3", "M4", "M5"], m["left"] - 0.2, m["upper"][0], m["right"] + 0.2, m["upper"][1])
+        wire(node, "M2", max(m["left"], c["left"]) - 0.2, c["upper"][0],
+             min(m["right"], c["right"]) + 0.2, m["lower"][1])
+        # gate up to its stub level, cascode drain and node out to their bars
+        level = (38.0, 38.5) if gate == "PGL" else (38.9, 39.4)
+        xg = xm + 0.34 + 0.5
+        wire(gate, "M2", xg - 0.3, m["bar"][0] - 0.05, xg + 0.3, y + level[1])
+        centre_stub(gate, xg, y + level[0], y + level[1])
+        drain = (11.5, 12.5) if gate == "PGL" else (13.0, 14.0)
+        centre_stub(gate, c["left"] + 0.44, y + drain[0], y + drain[1])
+        stub = (22.0, 23.0) if node == "MR" else (24.0, 25.0)
+        centre_stub(node, m["left"] + 0.69, y + stub[0], y + stub[1])
+    dummy_pair(CENTRE - 0.5 - 1.68 - 1.0 - 16.86, 12, CENTRE - 0.5 - 1.18 - 1.0 - 12.62, 14, y)
+    dummy_pair(CENTRE + 0.5 + 1.68 + 1.0, 12, CENTRE + 0.5 + 1.18 + 1.0, 14, y)
+
+
+def replica_half(y):
+    m = mos("pmosHV", CENTRE - 2.91, y + MIRROR_Y, WF_M, 1.0, 4, "PGR", "VDDA", "SQ")
+    sources.append(("XMQO", 80e-6, m))
+    c = mos("pmosHV", CENTRE - 1.91, y + CASCODE_Y, WF_C, 0.5, 4, "VBPC", "SQ", "REPL", gate_top=False)
+    stack("VDDA", ["M3", "M4", "M5"], m["left"] - 0.2, m["upper"][0], m["right"] + 0.2, m["upper"][1])
+    wire("SQ", "M2", c["left"] - 0.2, c["upper"][0], c["right"] + 0.2, m["lower"][1])
+    wire("PGR", "M2", CENTRE - 0.5, m["bar"][0] - 0.05, CENTRE + 0.5, y + 39.4)
+    centre_stub("PGR", CENTRE, y + 38.9, y + 39.4)
+    centre_stub("REPL", CENTRE, y + 11.5, y + 12.5)
+    centre_stub("SQ", CENTRE, y + 22.0, y + 23.0)
+    dummy_pair(CENTRE - 2.91 - 1.0 - 16.86, 12, CENTRE - 1.91 - 1.0 - 12.62, 14, y)
+    dummy_pair(CENTRE + 2.91 + 1.0, 12, CENTRE + 1.91 + 1.0, 14, y)
+
+
+for t in range(4):
+    y = YA + t * TY
+
+    # outputs and cascodes
+    for j in COLUMNS:
+        c, k = slots[(t, j)]
+        x = XA + j * SX
+        node = "S%d%d" % (c, k)
+        bias = "BIAS%d" % c
+        m = mos("pmosHV", x + 1.5, y + MIRROR_Y, WF_M, 1.0, 32, "PGC", "VDDA", node)
+        sources.append(("XM%d%d" % (c, k), 20.5e-3 / 32, m))
+        cc = mos("pmosHV", x + 9.5, y + CASCODE_Y, WF_C, 0.5, 32, "VBPC", node, bias, gate_top=False)
+        stack("VDDA", ["M3", "M4", "M5"], m["left"] - 0.2, m["upper"][0], m["right"] + 0.2, m["upper"][1])
+        wire(node, "M2", cc["left"] - 0.2, cc["upper"][0], cc["right"] + 0.2, m["lower"][1])
+        low, high = track(c)
+        for drop in (x + 13.0, x + 33.0):
+            wire(bias, "M3", drop, y + low, drop + 3.0, cc["lower"][1])
+
+    # references in the middle column
+    if t in (0, 3):
+        replica_half(y)
+    else:
+        reference_pair(y, "R" if t == 1 else "Q", "Q" if t == 1 else "R")
+
+    # end dummies
+    dummy_pair(XA - 5.0, 2, XA - 4.0, 2, y)
+    dummy_pair(RIGHT_END + 1.5, 2, RIGHT_END + 2.0, 2, y)
+
+    # gate buses
+    bar_top = y + MIRROR_Y + WF_M + 0.35
+    wire("PGC", "M2", XA - 10.0, bar_top - 0.05, XA + 4 * SX - 0.5, bar_top + 0.45)
+    wire("PGC", "M2", XA + 5 * SX + 0.5, bar_top - 0.05, RIGHT_END - 0.5, bar_top + 0.45)
+    wire("PGC", "M3", XA + 4 * SX - 2.5, bar_top - 0.05, XA + 5 * SX + 2.5, bar_top + 0.45)
+    bar_bottom = y + CASCODE_Y - 0.75
+    wire("VBPC", "M2", XA - 8.5, bar_bottom - 0.05, RIGHT_END - 0.5, bar_bottom + 0.45)
+
+    # channel tracks
+    for c in range(8):
+        low, high = track(c)
+        wire("BIAS%d" % c, "M4", XA, y + low, RIGHT_END + 6.0 + 1.6 * c, y + high)
+
+    # well tie across the tier, tied up to the VDDA plane in every column gap
+    length = RIGHT_END + 6.0 - (XA - 7.0)
+    place("ntap1", {"w": "1u", "l": "%gu" % length}, RIGHT_END + 6.0, y + TAP_Y, 90)
+    for j in range(10):
+        gx = XA + j * SX
+        wire("VDDA", "M1", gx - 1.2, y + TAP_Y + 0.1, gx + 1.2, y + TAP_Y + 0.9)
+        stack("VDDA", ["M2", "M3", "M4", "M5"], gx - 1.2, y + TAP_Y - 0.6, gx + 1.2, y + TAP_Y + 1.6)
+    shape("NWell", XA - 7.5, y + CASCODE_Y - 0.8, RIGHT_END + 6.5, y + MIRROR_Y + WF_M + 0.7)
+
+# edge bars
+wire("PGC", "M3", XA - 10.0, YA + MIRROR_Y, XA - 9.0, YA + 3 * TY + MIRROR_Y + WF_M + 1.0)
+wire("VBPC", "M3", XA - 8.5, 68.0, XA - 7.5, YA + 3 * TY + CASCODE_Y)
+label("PGC", "M3", XA - 9.5, YA + 3 * TY + MIRROR_Y + WF_M + 0.5)
+label("VBPC", "M3", XA - 8.0, YA + 3 * TY + CASCODE_Y - 0.5)
+for c in range(8):
+    bx = RIGHT_END + 6.0 + 1.6 * c
+    wire("BIAS%d" % c, "M5", bx - 1.0, YA, bx, YA + 3 * TY + 10.0)
+    label("BIAS%d" % c, "M5", bx - 0.5, YA + 3 * TY + 9.5)
+
+# VDDA planes over the array, minus the middle column's bars in M5
+plane = (XA - 6.0, YA + TAP_Y, RIGHT_END + 4.0, YA + 3 * TY + MIRROR_Y + WF_M)
+# The kit asks for slits in top metal over 30 um wide, so TopMetal1 is drawn as
+# columns centred on the column gaps and the slots, and TopMetal2 as rows of 28 um.
+STRIPE = 28.0
+COLUMN = SX / 2 - 2.0
+for k in range(19):
+    middle = XA + k * SX / 2
+    wire("VDDA", "TM1", max(plane[0], middle - COLUMN / 2), plane[1], min(plane[2], middle + COLUMN / 2), plane[3])
+y = plane[1]
+while y < plane[3] - 1.0:
+    wire("VDDA", "TM2", plane[0], y, plane[2], min(y + STRIPE, plane[3]))
+    y += STRIPE + 2.2
+metal[("VDDA", "M5")] = metal[("VDDA", "M5")] - keepout
+label("VDDA", "TM2", CENTRE, YA + 2 * TY)
+
+
+# PTAT pair
+# 8 x 8 grid: XQA in the middle 2 x 2, XQB round it, dummies on the outer ring
+NX0, NY0, NPX, NPY = 300.0, 12.0, 7.2, 7.6
+
+
+def npn_at(col, row):
+    return NX0 + col * NPX, NY0 + row * NPY
+
+
+for row in range(8):
+    for col in range(8):
+        cx, cy = npn_at(col, row)
+        place("npn13G2", {"Nx": 1}, cx, cy)
+
+        # substrate ring contacts
+        for side in (-1, 1):
+            xc = cx + side * 2.9
+            yc = cy - 2.9
+            while yc + 0.16 <= cy + 3.4:
+                shape("Cont", xc - 0.08, yc, xc + 0.08, yc + 0.16)
+                yc += 0.36
+            wire("VSS", "M1", xc - 0.15, cy - 3.05, xc + 0.15, cy + 3.45)
+        xc = cx - 2.5
+        while xc + 0.16 <= cx + 2.5:
+            shape("Cont", xc, cy - 2.96, xc + 0.16, cy - 2.80)
+            xc += 0.36
+        wire("VSS", "M1", cx - 3.05, cy - 3.05, cx + 3.05, cy - 2.71)
+
+        # collector to base
+        dummy = row in (0, 7) or col in (0, 7)
+        pa = row in (3, 4) and col in (3, 4)
+        diode = "VSS" if dummy else ("PA" if pa else "PB")
+        wire(diode, "M1", cx + 0.6, cy - 1.26, cx + 0.9, cy + 1.25)
+        if dummy or pa:
+            wire("VSS", "M1", cx - 2.75, cy - 0.2, cx - 0.35, cy + 0.2)
+        if dummy:
+            wire("VSS", "M1", cx + 0.9, cy - 0.2, cx + 2.75, cy + 0.2)
+            continue
+        wire(diode, "M1", cx - 0.6, cy + 1.01, cx + 0.6, cy + 1.25)
+        wire(diode, "M2", cx - 0.6, cy + 1.025, cx + 0.6, cy + 1.25)
+        if not pa:
+            stack("PE", ["M2", "M3"], cx - 0.925, cy - 0.785, cx + 0.925, cy + 0.77)
+
+left_bar = NX0 - 5.0
+right_gap = NX0 + 6 * NPX + 3.6
+middle_gap = NX0 + 3 * NPX + 3.6
+for row in range(1, 7):
+    cx, cy = npn_at(0, row)
+    line = (cy + 1.025, cy + 1.25)
+    if row in (3, 4):
+        wire("PB", "M3", left_bar, line[0], npn_at(2, row)[0] + 0.6, line[1])
+        wire("PA", "M3", npn_at(3, row)[0] - 0.6, line[0], npn_at(4, row)[0] + 0.6, line[1])
+        wire("PB", "M3", npn_at(5, row)[0] - 0.6, line[0], right_gap + 0.5, line[1])
+    else:
+        wire("PB", "M3", left_bar, line[0], right_gap + 0.5, line[1])
+    wire("PE", "M4", npn_at(1, row)[0] - 0.925, cy - 0.785, NX0 + 7 * NPX + 5.0, cy + 0.77)
+# jumpers from the split rows
+for upper, lower in ((2, 3), (5, 4)):
+    y1 = npn_at(0, upper)[1] + 1.025
+    y2 = npn_at(0, lower)[1] + 1.25
+    wire("PB", "M3", right_gap - 0.5, y1, right_gap + 0.5, y2)
+y3, y4 = npn_at(0, 3)[1], npn_at(0, 4)[1]
+wire("PA", "M3", middle_gap - 0.5, y3 + 1.025, middle_gap + 0.5, y4 + 1.25)
+wire("PA", "M4", middle_gap - 0.5, y3 + 3.3, middle_gap + 0.5, y3 + 4.3)
+wire("PE", "M4", NX0 + 7 * NPX + 4.0, npn_at(0, 1)[1] - 0.785, NX0 + 7 * NPX + 5.0, npn_at(0, 6)[1] + 0.77)
+# VSS rows and spines
+for row in range(8):
+    cy = npn_at(0, row)[1]
+    wire("VSS", "M1", NX0 - 3.05, cy - 3.05, NX0 + 7 * NPX + 3.05, cy - 2.71)
+for side in (0, 7):
+    cx = npn_at(side, 0)[0]
+    for edge in (-2.9, 2.9):
+        wire("VSS", "M1", cx + edge - 0.15, NY0 - 3.05, cx + edge + 0.15, NY0 + 7 * NPY + 3.45)
+label("VSS", "M1", NX0 - 2.9, NY0)
+
+# R_ptat
+RX, RY = 362.0, 15.0
+place("rppd", {"w": "2u", "l": "42.4u", "b": 0}, RX, RY)
+stack("PE", ["M1", "M2", "M3", "M4"], RX + 0.1, RY + 42.53, RX + 1.9, RY + 42.83)
+wire("PE", "M4", NX0 + 7 * NPX + 4.0, RY + 42.0, RX + 1.9, RY + 42.83)
+wire("VSS", "M1", RX + 0.02, RY - 0.43, RX + 1.98, RY - 0.13)
+wire("VSS", "M1", NX0 + 7 * NPX + 2.75, RY - 0.43, RX + 0.5, RY - 0.13)
+wire("VSS", "M1", NX0 - 3.05, NY0 + 7 * NPY, NX0 - 2.75, 77.0)
+
+
+# PTAT mirror
+# XM1 and XM2 in two halves each (1 2 2 1), cascodes below
+PMX, PMY, PCY = 315.0, 100.0, 94.65
+for i, (net) in enumerate(["S1", "S2", "S2", "S1"]):
+    mos("pmosHV", PMX + i * 3.88, PMY, 7.5, 2.0, 1, "PG", "VDDA", net)
+wire("S1", "M3", PMX - 0.05, PMY + 0.3, PMX + 3 * 3.88 + 2.7, PMY + 1.2)
+wire("S2", "M3", PMX - 0.05, PMY + 2.2, PMX + 2 * 3.88 + 2.7, PMY + 3.1)
+gate_strap("PG", PMX, PMX + 3 * 3.88 + 2.7, (PMY + 7.85, PMY + 8.25))
+label("PG", "M2", PMX + 6.0, PMY + 8.05)
+c2 = mos("pmosHV", PMX + 0.5, PCY, 3.75, 0.5, 1, "VBP", "S2", "PB", gate_top=False)
+c1 = mos("pmosHV", PMX + 8.0, PCY, 3.75, 0.5, 1, "VBP", "S1", "PA", gate_top=False)
+gate_strap("VBP", PMX + 0.5, PMX + 9.5, (PCY - 0.75, PCY - 0.35))
+label("VBP", "M2", PMX + 5.0, PCY - 0.55)
+wire("S1", "M3", PMX + 8.3, c1["upper"][0], PMX + 8.9, PMY + 1.2)
+wire("S2", "M3", PMX + 0.6, c2["upper"][0] + 0.05, PMX + 1.6, c2["upper"][1] - 0.05)
+wire("S2", "M4", PMX + 0.8, c2["upper"][0] + 0.05, PMX + 1.4, PMY + 3.1)
+wire("PB", "M3", left_bar - 0.5, npn_at(0, 1)[1] + 1.025, left_bar + 0.5, PCY + 1.5)
+wire("PB", "M3", left_bar - 0.5, PCY + 0.4, PMX + 1.5, PCY + 1.5)
+stack("PA", ["M3", "M4", "M5"], PMX + 8.05, PCY + 0.3, PMX + 9.2, PCY + 1.6)
+wire("PA", "M5", PMX + 8.05, PCY + 0.3, middle_gap + 0.5, PCY + 1.6)
+wire("PA", "M5", middle_gap - 0.5, y3 + 3.3, middle_gap + 0.5, PCY + 1.6)
+label("PA", "M5", middle_gap, PCY + 1.0)
+label("PB", "M3", left_bar, PCY + 1.0)
+place("ntap1", {"w": "1u", "l": "12u"}, PMX - 4.0, PCY - 1.0)
+stack("VDDA", ["M1", "M2", "M3"], PMX - 3.9, PMY + 4.3, PMX - 3.1, PMY + 7.1)
+wire("VDDA", "M3", PMX - 3.9, PMY + 4.3, PMX + 3 * 3.88 + 2.7, PMY + 7.1)
+stack("VDDA", ["M4", "M5"], PMX + 1.0, PMY + 4.3, PMX + 3 * 3.88 + 1.7, PMY + 7.1)
+wire("VDDA", "TM1", PMX - 1.0, PMY + 4.0, PMX + 3 * 3.88 + 3.7, YA + TAP_Y + 6.0)
+shape("NWell", PMX - 4.8, PCY - 1.8, PMX + 3 * 3.88 + 3.4, PMY + 8.2)
+shape("ThickGateOx", PMX - 4.8, PCY - 1.8, PMX + 3 * 3.88 + 3.4, PMY + 8.2)
+
+
+# Test pair
+# sources (R Z Z R R Z Z R) and sinks in the same order
+TPX, TPY, TNX, TNY = 250.0, 100.0, 20.0, 100.0
+ORDER = ["R", "Z", "Z", "R", "R", "Z", "Z", "R"]
+for i, which in enumerate(ORDER):
+    mos("pmosHV", TPX + i * 3.88, TPY, 5.0, 2.0, 1, "TPG", "VDDA", "REP_IN" if which == "R" else "ZQ")
+    mos("nmosHV", TNX + i * 23.0, TNY, 5.0, 5.0, 4, "TNG", "VSS", "SINKR" if which == "R" else "SINKZ")
+end_p = TPX + 7 * 3.88 + 2.68
+end_n = TNX + 7 * 23.0 + 21.82
+wire("REP_IN", "M3", TPX, TPY + 0.3, end_p, TPY + 1.05)
+wire("ZQ", "M3", TPX, TPY + 1.4, end_p, TPY + 2.2)
+gate_strap("TPG", TPX, end_p, (TPY + 5.35, TPY + 5.75))
+wire("SINKR", "M3", TNX + 3.0, TNY + 0.3, end_n, TNY + 1.05)
+wire("SINKZ", "M3", TNX + 3.0, TNY + 1.4, end_n, TNY + 2.2)
+gate_strap("TNG", TNX, end_n, (TNY + 5.35, TNY + 5.75))
+for net, x, y in (("REP_IN", TPX + 1, TPY + 0.7), ("ZQ", TPX + 1, TPY + 1.8), ("TPG", TPX + 1, TPY + 5.55),
+                  ("SINKR", TNX + 5, TNY + 0.7), ("SINKZ", TNX + 5, TNY + 1.8), ("TNG", TNX + 5, TNY + 5.55)):
+    label(net, "M3" if net not in ("TPG", "TNG") else "M2", x, y)
+
+# well and substrate ties over the test pair
+place("ntap1", {"w": "1u", "l": "%gu" % (end_p - TPX + 1.0)}, end_p + 0.5, TPY + 6.6, 90)
+stack("VDDA", ["M1", "M2", "M3"], TPX, TPY + 6.7, end_p, TPY + 7.5)
+wire("VDDA", "M3", TPX - 0.5, TPY + 2.9, end_p + 0.5, TPY + 7.5)
+stack("VDDA", ["M4", "M5"], TPX + 1.0, TPY + 3.0, end_p - 1.0, TPY + 7.4)
+wire("VDDA", "TM1", TPX + 1.5, TPY + 3.0, end_p - 1.5, YA + TAP_Y + 6.0)
+shape("NWell", TPX - 1.3, TPY - 0.8, end_p + 1.5, TPY + 8.3)
+shape("ThickGateOx", TPX - 1.3, TPY - 0.8, end_p + 1.5, TPY + 8.3)
+shape("ThickGateOx", TNX - 0.6, TNY - 0.8, end_n + 0.6, TNY + 6.2)
+place("ptap1", {"w": "1u", "l": "%gu" % (end_n - TNX)}, end_n, TNY + 6.6, 90)
+stack("VSS", ["M1", "M2", "M3"], TNX + 1.0, TNY + 6.7, end_n - 1.0, TNY + 7.5)
+wire("VSS", "M3", TNX - 0.5, TNY + 2.9, end_n + 0.5, TNY + 7.5)
+label("VSS", "M3", TNX + 10.0, TNY + 7.1)
+
+# VSS from the sinks to the PTAT pair
+wire("VSS", "M3", TNX + 0.3, 75.0, TNX + 1.3, TNY + 7.5)
+wire("VSS", "M2", TNX + 0.3, 75.0, NX0 - 2.75, 77.0)
+wire("VSS", "M1", NX0 - 3.05, 75.0, NX0 - 2.75, 77.0)
+
+
+# Cascode gate decoupling
+# top plate VBPC, bottom plate VDDA
+CAPX, CAPY = 20.0, 8.0
+for i in range(4):
+    cx = CAPX + i * 64.0
+    place("cmim", {"w": "57.5u", "l": "57.5u"}, cx, CAPY)
+    wire("VBPC", "TM1", cx + 20.0, CAPY + 57.0, cx + 37.0, 71.0)
+    stack("VBPC", ["M3", "M4", "M5"], cx + 20.0, 68.0, cx + 37.0, 71.0)
+    wire("VDDA", "M5", cx - 0.6, 1.5, cx + 58.1, CAPY - 0.6)
+wire("VBPC", "M3", XA - 8.5, 68.0, CAPX + 3 * 64.0 + 37.0, 71.0)
+wire("VDDA", "TM1", 0.0, 1.5, CAPX + 3 * 64.0 + 58.1, 5.5)
+wire("VDDA", "TM1", 0.0, 1.5, XA - 4.0, YA + TAP_Y + 6.0)
+
+
+# Vias and shapes
+nets = sorted({net for net, _ in metal})
+for net in nets:
+    for lower, upper in CUTS:
+        a = metal.get((net, lower))
+        b = metal.get((net, upper))
+        if a is None or b is None:
+            continue
+        name, size, space, long_side, short_side = CUTS[(lower, upper)]
+        top.shapes(index(name)).insert(cuts(a & b, size, space, long_side, short_side))
+for (net, layer), region in metal.items():
+    top.shapes(index(layer)).insert(region.merged())
+
+# Shorts between nets drawn here
+for layer in METALS:
+    pieces = [(net, metal[(net, layer)].merged()) for net in nets if (net, layer) in metal]
+    for i, (net_a, region_a) in enumerate(pieces):
+        for net_b, region_b in pieces[i + 1:]:
+            if not (region_a & region_b).is_empty():
+                print("short: %s and %s on %s at %s" % (net_a, net_b, layer, (region_a & region_b).bbox()))
+
+for net, layer, x, y in labels:
+    number = LAYERS[layer][0]
+    top.shapes(layout.layer(number, 2)).insert(pya.Text(net, round(x * UM), round(y * UM)))
+
+
+# Supply report
+# The planes are solved as one anisotropic sheet fed along their top edge, each mirror device
+# drawing its current over its strap. Vias below the plane are counted per device.
+import numpy
+
+# TopMetal2 rows carry current across, TopMetal1 columns along y
+across = STRIPE / (STRIPE + 2.2) / SHEET["TM2"]
+along = COLUMN / (SX / 2) / SHEET["TM1"]
+step = 2.0
+x0, y0, x1, y1 = plane
+nx, ny = int((x1 - x0) / step), int((y1 - y0) / step)
+sink = numpy.zeros((ny, nx))
+footprint = {}
+for name, current, m in sources:
+    i1 = int((m["left"] - x0) / step)
+    i2 = max(i1 + 1, int((m["right"] - x0) / step))
+    j1 = int((m["upper"][0] - y0) / step)
+    j2 = max(j1 + 1, int((m["upper"][1] - y0) / step))
+    sink[j1:j2, i1:i2] += current / ((i2 - i1) * (j2 - j1))
+    footprint.setdefault(name, []).append((slice(j1, j2), slice(i1, i2), current, m))
+
+
+def laplacian(v):
+    # five-point operator, top edge held at 0 V, the other edges open
+    padded = numpy.pad(v, 1, mode="edge")
+    padded[-1, :] = 0.0
+    return (across * (2 * v - padded[1:-1, :-2] - padded[1:-1, 2:])
+            + along * (2 * v - padded[:-2, 1:-1] - padded[2:, 1:-1]))
+
+
+b = -sink
+v = numpy.zeros_like(b)
+r = b - laplacian(v)
+d = r.copy()
+rr = (r * r).sum()
+for iteration in range(20000):
+    q = laplacian(d)
+    alpha = rr / (d * q).sum()
+    v += alpha * d
+    r -= alpha * q
+    new = (r * r).sum()
+    if new < 1e-30 * max(1.0, (b * b).sum()) or new == 0:
+        break
+    d = r + new / rr * d
+    rr = new
+print("supply: plane solved in %d iterations" % iteration)
+
+cut_layers = [("V2", "M2", "M3"), ("V3", "M3", "M4"), ("V4", "M4", "M5"), ("TV1", "M5", "TM1")]
+cut_index = {name: index(name) for name, _, _ in cut_layers}
+
+
+def local_ohm(m):
+    # vias from a device's source strap up to the plane, in series level by level
+    area = box(m["left"] - 0.2, m["upper"][0], m["right"] + 0.2, m["upper"][1])
+    total = 0.0
+    for name, _, _ in cut_layers:
+        count = sum(1 for _ in top.begin_shapes_rec_touching(cut_index[name], area))
+        if count == 0:
+            raise SystemExit("supply: no %s cut over a source strap at %s" % (name, area))
+        total += CUT_OHM[name] / count
+    return total
+
+
+def drop(name):
+    values = []
+    for rows, columns, current, m in footprint[name]:
+        values.append(-v[rows, columns].mean() + current * local_ohm(m))
+    return numpy.array(values)
+
+
+GM_ID = 10.0
+reference = drop("XMR").mean()
+replica_reference = drop("XMQ").mean()
+print("supply: VDDA drop below the plane's fed edge, XMR %.4f mV, XMQ %.4f mV" %
+      (reference * 1e3, replica_reference * 1e3))
+print("%-6s %10s %10s %10s" % ("output", "path_mohm", "drop_uv", "error_pct"))
+worst = 0.0
+for c in range(8):
+    for k in range(4):
+        name = "XM%d%d" % (c, k)
+        value = drop(name)[0] - reference
+        current = footprint[name][0][2]
+        worst = max(worst, abs(value))
+        print("%-6s %10.2f %10.2f %10.4f" % (name, value / current * 1e3, value * 1e6, GM_ID * value * 100))
+    channel = numpy.mean([drop("XM%d%d" % (c, k))[0] for k in range(4)]) - reference
+    print("BIAS%d  line current error %.4f %%" % (c, GM_ID * channel * 100))
+replica = drop("XMQO").mean() - replica_reference
+print("XMQO   drop %.2f uV, error %.4f %%" % (replica * 1e6, GM_ID * replica * 100))
+print("supply: worst output drop %.2f uV against XMR, %.4f %% of line current" % (worst * 1e6, GM_ID * worst * 100))
+
+
+# Write
+os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+layout.write(out)
+frame = top.dbbox()
+print("core: %.1f x %.1f um, area %.4g um2" % (frame.width(), frame.height(), frame.width() * frame.height()))
+print("core: written to %s" % out)
+
+if picture:
+    view = pya.LayoutView()
+    view.load_layout(out, True)
+    view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(picture, 1200, 800)
+    print("core: picture %s" % picture)
