@@ -7,6 +7,9 @@ TEMP    ?= 27
 CORNER  ?= typ
 
 COSIM := build/cosim/cal_seq.so
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CORE_GDS := build/layout/core.gds
+CORE_NETLIST := build/layout/core.spice
 
 .PHONY: all cosim tables typ cal drift startup supply match loops comparator crossings comparator-mismatch test unit layout model datasheet clean
 
@@ -60,12 +63,23 @@ crossings: cosim
 comparator-mismatch:
 	$(SIGNOFF) sim records/comparator_mismatch.toml comparator_mismatch
 
-# Short tests, the comparator's figures, then the whole sign-off
-test: cosim unit comparator
-	@echo "open items (signoff/pending):"; cat signoff/pending
-	$(SIGNOFF) run $(CONFIG)
+# Drawn core: GDS, Magic's extraction, fingers joined for the benches
+$(CORE_GDS): layout/core.py
+	mkdir -p build/layout
+	$(LAYOUT_PYTHON) layout/core.py $(CORE_GDS) build/layout/core.png
 
-layout model datasheet:
+$(CORE_NETLIST): $(CORE_GDS) cells/core.spice layout/merge_fingers.py layout/extract.toml
+	$(SIGNOFF) extract layout/extract.toml core
+	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice $(CORE_NETLIST)
+
+layout: $(CORE_NETLIST)
+
+# Short tests, the comparator's figures, then the whole sign-off of the core and the circuit
+test: cosim layout unit comparator
+	@echo "open items (signoff/pending):"; cat signoff/pending
+	$(SIGNOFF) run signoff/core.toml; core=$$?; $(SIGNOFF) run $(CONFIG) && exit $$core
+
+model datasheet:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
 
 clean:
