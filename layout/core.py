@@ -10,6 +10,7 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
 picture = sys.argv[2] if len(sys.argv) > 2 else ""
 
+print("core: drawing on the kit's PCells")
 layout = pya.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("core")
@@ -47,7 +48,7 @@ def box(x1, y1, x2, y2):
     return pya.Box(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2)))
 
 
-# Net-aware metal: vias go wherever two adjacent metals of one net overlap
+# Collect metal by net, so that vias go wherever two adjacent metals of one net overlap
 metal = {}
 
 
@@ -80,7 +81,7 @@ def label(net, layer, x, y):
     labels.append((net, layer, x, y))
 
 
-# MOS with its own wiring
+# Place a MOS and wire its strips
 # Strips alternate between the even and odd net, each getting its vias in its own
 # band, so that M2 straps across the device pick up one net each.
 def mos(kind, x, y, wf, l, ng, gate, even, odd, even_upper=True, gate_top=True):
@@ -101,7 +102,7 @@ def mos(kind, x, y, wf, l, ng, gate, even, odd, even_upper=True, gate_top=True):
     for net, band in bands.items():
         wire(net, "M2", left - 0.2, band[0], right + 0.2, band[1])
 
-    # gate bar
+    # join the gates in a poly bar
     if gate_top:
         bar = (y + wf + 0.35, y + wf + 0.75)
         reach = (y + wf, bar[1])
@@ -131,7 +132,7 @@ def gate_strap(net, x1, x2, bar):
     wire(net, "M2", x1, bar[0] - 0.05, x2, bar[1] + 0.05)
 
 
-# Via fill
+# Fill an overlap with cuts, turned for the most cuts
 def cuts(region, size, space, long_side, short_side):
     placed = pya.Region()
     pitch = size + space
@@ -156,13 +157,9 @@ def cuts(region, size, space, long_side, short_side):
     return placed
 
 
-def snap(value, grid=0.005):
-    return round(value / grid) * grid
-
-
-# Mirror array
-# Nine columns of 47.5 um in four tiers of 40 um; the middle column holds the
-# references, every other slot one output and its cascode.
+# Draw the mirror array
+# Nine columns of 47.5 um in four tiers of 40 um. The middle column holds the
+# references and the replica output, each other slot one output and its cascode.
 SX, TY = 47.5, 40.0
 XA, YA = 20.0, 140.0
 MIRROR_Y, CASCODE_Y, TAP_Y = 21.6, 11.0, 19.6
@@ -178,7 +175,7 @@ def track(channel):
 
 sources = []
 
-# slot of each output: channel c holds two point-symmetric pairs
+# Give each channel two point-symmetric pairs of slots
 slots = {}
 for c in range(8):
     for k, (t, j) in enumerate([(0, COLUMNS[c]), (3, 8 - COLUMNS[c]),
@@ -258,7 +255,7 @@ def replica_half(y):
 for t in range(4):
     y = YA + t * TY
 
-    # outputs and cascodes
+    # place outputs and cascodes
     for j in COLUMNS:
         c, k = slots[(t, j)]
         x = XA + j * SX
@@ -273,17 +270,17 @@ for t in range(4):
         for drop in (x + 13.0, x + 33.0):
             wire(bias, "M3", drop, y + low, drop + 3.0, cc["lower"][1])
 
-    # references in the middle column
+    # place the references in the middle column
     if t in (0, 3):
         replica_half(y)
     else:
         reference_pair(y, "R" if t == 1 else "Q", "Q" if t == 1 else "R")
 
-    # end dummies
+    # close each row with dummies
     dummy_pair(XA - 5.0, 2, XA - 4.0, 2, y)
     dummy_pair(RIGHT_END + 1.5, 2, RIGHT_END + 2.0, 2, y)
 
-    # gate buses
+    # run the gate buses, bridging PGC over the middle column
     bar_top = y + MIRROR_Y + WF_M + 0.35
     wire("PGC", "M2", XA - 10.0, bar_top - 0.05, XA + 4 * SX - 0.5, bar_top + 0.45)
     wire("PGC", "M2", XA + 5 * SX + 0.5, bar_top - 0.05, RIGHT_END - 0.5, bar_top + 0.45)
@@ -291,12 +288,12 @@ for t in range(4):
     bar_bottom = y + CASCODE_Y - 0.75
     wire("VBPC", "M2", XA - 8.5, bar_bottom - 0.05, RIGHT_END - 0.5, bar_bottom + 0.45)
 
-    # channel tracks
+    # run the channel tracks
     for c in range(8):
         low, high = track(c)
         wire("BIAS%d" % c, "M4", XA, y + low, RIGHT_END + 6.0 + 1.6 * c, y + high)
 
-    # well tie across the tier, tied up to the VDDA plane in every column gap
+    # tie the well across the tier, up to the VDDA plane in every column gap
     length = RIGHT_END + 6.0 - (XA - 7.0)
     place("ntap1", {"w": "1u", "l": "%gu" % length}, RIGHT_END + 6.0, y + TAP_Y, 90)
     for j in range(10):
@@ -305,7 +302,7 @@ for t in range(4):
         stack("VDDA", ["M2", "M3", "M4", "M5"], gx - 1.2, y + TAP_Y - 0.6, gx + 1.2, y + TAP_Y + 1.6)
     shape("NWell", XA - 7.5, y + CASCODE_Y - 0.8, RIGHT_END + 6.5, y + MIRROR_Y + WF_M + 0.7)
 
-# edge bars
+# Join the tiers at the edges
 wire("PGC", "M3", XA - 10.0, YA + MIRROR_Y, XA - 9.0, YA + 3 * TY + MIRROR_Y + WF_M + 1.0)
 wire("VBPC", "M3", XA - 8.5, 68.0, XA - 7.5, YA + 3 * TY + CASCODE_Y)
 label("PGC", "M3", XA - 9.5, YA + 3 * TY + MIRROR_Y + WF_M + 0.5)
@@ -315,7 +312,7 @@ for c in range(8):
     wire("BIAS%d" % c, "M5", bx - 1.0, YA, bx, YA + 3 * TY + 10.0)
     label("BIAS%d" % c, "M5", bx - 0.5, YA + 3 * TY + 9.5)
 
-# VDDA planes over the array, minus the middle column's bars in M5
+# Cover the array with VDDA, keeping M5 off the middle column's bars
 plane = (XA - 6.0, YA + TAP_Y, RIGHT_END + 4.0, YA + 3 * TY + MIRROR_Y + WF_M)
 # The kit asks for slits in top metal over 30 um wide, so TopMetal1 is drawn as
 # columns centred on the column gaps and the slots, and TopMetal2 as rows of 28 um.
@@ -332,7 +329,7 @@ metal[("VDDA", "M5")] = metal[("VDDA", "M5")] - keepout
 label("VDDA", "TM2", CENTRE, YA + 2 * TY)
 
 
-# PTAT pair
+# Draw the PTAT pair
 # 8 x 8 grid: XQA in the middle 2 x 2, XQB round it, dummies on the outer ring
 NX0, NY0, NPX, NPY = 300.0, 12.0, 7.2, 7.6
 
@@ -346,7 +343,7 @@ for row in range(8):
         cx, cy = npn_at(col, row)
         place("npn13G2", {"Nx": 1}, cx, cy)
 
-        # substrate ring contacts
+        # contact the substrate ring
         for side in (-1, 1):
             xc = cx + side * 2.9
             yc = cy - 2.9
@@ -360,7 +357,7 @@ for row in range(8):
             xc += 0.36
         wire("VSS", "M1", cx - 3.05, cy - 3.05, cx + 3.05, cy - 2.71)
 
-        # collector to base
+        # tie collector to base, and the emitters of XQA and the dummies to VSS
         dummy = row in (0, 7) or col in (0, 7)
         pa = row in (3, 4) and col in (3, 4)
         diode = "VSS" if dummy else ("PA" if pa else "PB")
@@ -388,7 +385,7 @@ for row in range(1, 7):
     else:
         wire("PB", "M3", left_bar, line[0], right_gap + 0.5, line[1])
     wire("PE", "M4", npn_at(1, row)[0] - 0.925, cy - 0.785, NX0 + 7 * NPX + 5.0, cy + 0.77)
-# jumpers from the split rows
+# join the split rows
 for upper, lower in ((2, 3), (5, 4)):
     y1 = npn_at(0, upper)[1] + 1.025
     y2 = npn_at(0, lower)[1] + 1.25
@@ -397,7 +394,7 @@ y3, y4 = npn_at(0, 3)[1], npn_at(0, 4)[1]
 wire("PA", "M3", middle_gap - 0.5, y3 + 1.025, middle_gap + 0.5, y4 + 1.25)
 wire("PA", "M4", middle_gap - 0.5, y3 + 3.3, middle_gap + 0.5, y3 + 4.3)
 wire("PE", "M4", NX0 + 7 * NPX + 4.0, npn_at(0, 1)[1] - 0.785, NX0 + 7 * NPX + 5.0, npn_at(0, 6)[1] + 0.77)
-# VSS rows and spines
+# tie the rings together in rows and spines
 for row in range(8):
     cy = npn_at(0, row)[1]
     wire("VSS", "M1", NX0 - 3.05, cy - 3.05, NX0 + 7 * NPX + 3.05, cy - 2.71)
@@ -407,7 +404,7 @@ for side in (0, 7):
         wire("VSS", "M1", cx + edge - 0.15, NY0 - 3.05, cx + edge + 0.15, NY0 + 7 * NPY + 3.45)
 label("VSS", "M1", NX0 - 2.9, NY0)
 
-# R_ptat
+# Place R_ptat
 RX, RY = 362.0, 15.0
 place("rppd", {"w": "2u", "l": "42.4u", "b": 0}, RX, RY)
 stack("PE", ["M1", "M2", "M3", "M4"], RX + 0.1, RY + 42.53, RX + 1.9, RY + 42.83)
@@ -417,10 +414,10 @@ wire("VSS", "M1", NX0 + 7 * NPX + 2.75, RY - 0.43, RX + 0.5, RY - 0.13)
 wire("VSS", "M1", NX0 - 3.05, NY0 + 7 * NPY, NX0 - 2.75, 77.0)
 
 
-# PTAT mirror
+# Draw the PTAT mirror
 # XM1 and XM2 in two halves each (1 2 2 1), cascodes below
 PMX, PMY, PCY = 315.0, 100.0, 94.65
-for i, (net) in enumerate(["S1", "S2", "S2", "S1"]):
+for i, net in enumerate(["S1", "S2", "S2", "S1"]):
     mos("pmosHV", PMX + i * 3.88, PMY, 7.5, 2.0, 1, "PG", "VDDA", net)
 wire("S1", "M3", PMX - 0.05, PMY + 0.3, PMX + 3 * 3.88 + 2.7, PMY + 1.2)
 wire("S2", "M3", PMX - 0.05, PMY + 2.2, PMX + 2 * 3.88 + 2.7, PMY + 3.1)
@@ -449,7 +446,7 @@ shape("NWell", PMX - 4.8, PCY - 1.8, PMX + 3 * 3.88 + 3.4, PMY + 8.2)
 shape("ThickGateOx", PMX - 4.8, PCY - 1.8, PMX + 3 * 3.88 + 3.4, PMY + 8.2)
 
 
-# Test pair
+# Draw the test pair
 # sources (R Z Z R R Z Z R) and sinks in the same order
 TPX, TPY, TNX, TNY = 250.0, 100.0, 20.0, 100.0
 ORDER = ["R", "Z", "Z", "R", "R", "Z", "Z", "R"]
@@ -468,7 +465,7 @@ for net, x, y in (("REP_IN", TPX + 1, TPY + 0.7), ("ZQ", TPX + 1, TPY + 1.8), ("
                   ("SINKR", TNX + 5, TNY + 0.7), ("SINKZ", TNX + 5, TNY + 1.8), ("TNG", TNX + 5, TNY + 5.55)):
     label(net, "M3" if net not in ("TPG", "TNG") else "M2", x, y)
 
-# well and substrate ties over the test pair
+# tie the well and substrate over the test pair
 place("ntap1", {"w": "1u", "l": "%gu" % (end_p - TPX + 1.0)}, end_p + 0.5, TPY + 6.6, 90)
 stack("VDDA", ["M1", "M2", "M3"], TPX, TPY + 6.7, end_p, TPY + 7.5)
 wire("VDDA", "M3", TPX - 0.5, TPY + 2.9, end_p + 0.5, TPY + 7.5)
@@ -482,13 +479,13 @@ stack("VSS", ["M1", "M2", "M3"], TNX + 1.0, TNY + 6.7, end_n - 1.0, TNY + 7.5)
 wire("VSS", "M3", TNX - 0.5, TNY + 2.9, end_n + 0.5, TNY + 7.5)
 label("VSS", "M3", TNX + 10.0, TNY + 7.1)
 
-# VSS from the sinks to the PTAT pair
+# run VSS from the sinks to the PTAT pair
 wire("VSS", "M3", TNX + 0.3, 75.0, TNX + 1.3, TNY + 7.5)
 wire("VSS", "M2", TNX + 0.3, 75.0, NX0 - 2.75, 77.0)
 wire("VSS", "M1", NX0 - 3.05, 75.0, NX0 - 2.75, 77.0)
 
 
-# Cascode gate decoupling
+# Place the cascode gate decoupling
 # top plate VBPC, bottom plate VDDA
 CAPX, CAPY = 20.0, 8.0
 for i in range(4):
@@ -502,7 +499,7 @@ wire("VDDA", "TM1", 0.0, 1.5, CAPX + 3 * 64.0 + 58.1, 5.5)
 wire("VDDA", "TM1", 0.0, 1.5, XA - 4.0, YA + TAP_Y + 6.0)
 
 
-# Vias and shapes
+# Write vias and metal
 nets = sorted({net for net, _ in metal})
 for net in nets:
     for lower, upper in CUTS:
@@ -515,20 +512,20 @@ for net in nets:
 for (net, layer), region in metal.items():
     top.shapes(index(layer)).insert(region.merged())
 
-# Shorts between nets drawn here
+# Report overlaps between nets
 for layer in METALS:
     pieces = [(net, metal[(net, layer)].merged()) for net in nets if (net, layer) in metal]
     for i, (net_a, region_a) in enumerate(pieces):
         for net_b, region_b in pieces[i + 1:]:
             if not (region_a & region_b).is_empty():
-                print("short: %s and %s on %s at %s" % (net_a, net_b, layer, (region_a & region_b).bbox()))
+                print("warning: %s and %s overlap on %s at %s" % (net_a, net_b, layer, (region_a & region_b).bbox()))
 
 for net, layer, x, y in labels:
     number = LAYERS[layer][0]
     top.shapes(layout.layer(number, 2)).insert(pya.Text(net, round(x * UM), round(y * UM)))
 
 
-# Supply report
+# Report the source supply
 # The planes are solved as one anisotropic sheet fed along their top edge, each mirror device
 # drawing its current over its strap. Vias below the plane are counted per device.
 import numpy
@@ -603,6 +600,7 @@ reference = drop("XMR").mean()
 replica_reference = drop("XMQ").mean()
 print("supply: VDDA drop below the plane's fed edge, XMR %.4f mV, XMQ %.4f mV" %
       (reference * 1e3, replica_reference * 1e3))
+print("supply: each output's source below XMR's, as a resistance at its own current and as line current error")
 print("%-6s %10s %10s %10s" % ("output", "path_mohm", "drop_uv", "error_pct"))
 worst = 0.0
 for c in range(8):
@@ -619,12 +617,12 @@ print("XMQO   drop %.2f uV, error %.4f %%" % (replica * 1e6, GM_ID * replica * 1
 print("supply: worst output drop %.2f uV against XMR, %.4f %% of line current" % (worst * 1e6, GM_ID * worst * 100))
 
 
-# Write
+# Write the GDS
 os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+print("core: writing %s" % out)
 layout.write(out)
 frame = top.dbbox()
 print("core: %.1f x %.1f um, area %.4g um2" % (frame.width(), frame.height(), frame.width() * frame.height()))
-print("core: written to %s" % out)
 
 if picture:
     view = pya.LayoutView()
@@ -632,5 +630,5 @@ if picture:
     view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(picture, 1200, 800)
+    view.save_image(picture, 900, 600)
     print("core: picture %s" % picture)
