@@ -169,19 +169,26 @@ CENTRE = XA + 4 * SX + SX / 2
 RIGHT_END = XA + 9 * SX
 
 
-def track(channel):
-    return 0.3 + 1.2 * channel, 0.9 + 1.2 * channel
-
-
 sources = []
 
-# Give each channel two point-symmetric pairs of slots
+# Give each channel two point-symmetric pairs of slots in two columns
+# Channel c holds tiers 0 and 2 of one column and tiers 1 and 3 of the mirrored one,
+# so its line is two bars and one track, which keeps its wiring capacitance low.
 slots = {}
 for c in range(8):
-    for k, (t, j) in enumerate([(0, COLUMNS[c]), (3, 8 - COLUMNS[c]),
-                                (1, COLUMNS[7 - c]), (2, 8 - COLUMNS[7 - c])]):
-        slots[(t, j)] = (c, k)
+    j = COLUMNS[c]
+    for k, (t, column) in enumerate([(0, j), (2, j), (1, 8 - j), (3, 8 - j)]):
+        slots[(t, column)] = (c, k)
 assert len(slots) == 32
+
+
+def line_bar(t, j):
+    # x of the channel bar in column j that serves tier t
+    return XA + j * SX + (20.0 if t % 2 == 0 else 26.0)
+
+
+def track(c):
+    return YA + 4 * TY + 3.0 + 3.0 * c
 
 
 def vdda_column(x1, x2, y_low, y_high):
@@ -266,9 +273,8 @@ for t in range(4):
         cc = mos("pmosHV", x + 9.5, y + CASCODE_Y, WF_C, 0.5, 32, "VBPC", node, bias, gate_top=False)
         stack("VDDA", ["M3", "M4", "M5"], m["left"] - 0.2, m["upper"][0], m["right"] + 0.2, m["upper"][1])
         wire(node, "M2", cc["left"] - 0.2, cc["upper"][0], cc["right"] + 0.2, m["lower"][1])
-        low, high = track(c)
-        for drop in (x + 13.0, x + 33.0):
-            wire(bias, "M3", drop, y + low, drop + 3.0, cc["lower"][1])
+        bar = line_bar(t, j)
+        stack(bias, ["M3", "M4"], bar - 0.5, cc["lower"][0], bar + 0.5, cc["lower"][1])
 
     # place the references in the middle column
     if t in (0, 3):
@@ -288,11 +294,6 @@ for t in range(4):
     bar_bottom = y + CASCODE_Y - 0.75
     wire("VBPC", "M2", XA - 8.5, bar_bottom - 0.05, RIGHT_END - 0.5, bar_bottom + 0.45)
 
-    # run the channel tracks
-    for c in range(8):
-        low, high = track(c)
-        wire("BIAS%d" % c, "M4", XA, y + low, RIGHT_END + 6.0 + 1.6 * c, y + high)
-
     # tie the well across the tier, up to the VDDA plane in every column gap
     length = RIGHT_END + 6.0 - (XA - 7.0)
     place("ntap1", {"w": "1u", "l": "%gu" % length}, RIGHT_END + 6.0, y + TAP_Y, 90)
@@ -307,10 +308,18 @@ wire("PGC", "M3", XA - 10.0, YA + MIRROR_Y, XA - 9.0, YA + 3 * TY + MIRROR_Y + W
 wire("VBPC", "M3", XA - 8.5, 68.0, XA - 7.5, YA + 3 * TY + CASCODE_Y)
 label("PGC", "M3", XA - 9.5, YA + 3 * TY + MIRROR_Y + WF_M + 0.5)
 label("VBPC", "M3", XA - 8.0, YA + 3 * TY + CASCODE_Y - 0.5)
+
+# Run each channel's bars up to its track above the array
 for c in range(8):
-    bx = RIGHT_END + 6.0 + 1.6 * c
-    wire("BIAS%d" % c, "M5", bx - 1.0, YA, bx, YA + 3 * TY + 10.0)
-    label("BIAS%d" % c, "M5", bx - 0.5, YA + 3 * TY + 9.5)
+    j = COLUMNS[c]
+    ends = []
+    for t, column in ((0, j), (1, 8 - j)):
+        bar = line_bar(t, column)
+        wire("BIAS%d" % c, "M5", bar - 0.5, YA + CASCODE_Y, bar + 0.5, track(c) + 0.8)
+        keepout.insert(box(bar - 1.0, YA, bar + 1.0, track(c) + 1.0))
+        ends.append(bar)
+    wire("BIAS%d" % c, "M4", min(ends) - 0.5, track(c), max(ends) + 0.5, track(c) + 0.8)
+    label("BIAS%d" % c, "M4", min(ends), track(c) + 0.4)
 
 # Cover the array with VDDA, keeping M5 off the middle column's bars
 plane = (XA - 6.0, YA + TAP_Y, RIGHT_END + 4.0, YA + 3 * TY + MIRROR_Y + WF_M)
