@@ -19,8 +19,8 @@ def main(source, target):
         text = handle.read().replace("\n+", " ")
     lines = text.split("\n")
 
+    # group fingers by model, length, gate, bulk and the pair of source and drain nets
     groups = {}
-    order = []
     kept = []
     dropped = 0
     fingers = 0
@@ -32,6 +32,7 @@ def main(source, target):
         fingers += 1
         drain, gate, source_net, bulk, model = words[1:6]
         params = dict(word.split("=", 1) for word in words[6:])
+        # drop dummies with every terminal on one net
         if drain == gate == source_net == bulk:
             dropped += 1
             continue
@@ -39,7 +40,6 @@ def main(source, target):
         if key not in groups:
             groups[key] = {"name": words[0], "orientations": {}, "sums": dict.fromkeys(SUMMED, 0.0),
                            "count": 0, "rest": {k: v for k, v in params.items() if k not in SUMMED + ("ng",)}}
-            order.append(key)
             kept.append(key)
         group = groups[key]
         if drain != key[4][0]:
@@ -50,6 +50,9 @@ def main(source, target):
         for name in SUMMED:
             group["sums"][name] += value(params.get(name, "0"))
         group["count"] += int(params.get("ng", "1"))
+
+    if not groups:
+        raise SystemExit("merge_fingers: no MOS finger found in %s" % source)
 
     out = []
     for item in kept:
