@@ -428,6 +428,8 @@ wire("VSS", "M1", NX0 - 3.05, NY0 + 7 * NPY, NX0 - 2.75, 77.0)
 PMX, PMY, PCY = 315.0, 100.0, 94.65
 for i, net in enumerate(["S1", "S2", "S2", "S1"]):
     mos("pmosHV", PMX + i * 3.88, PMY, 7.5, 2.0, 1, "PG", "VDDA", net)
+for i in (-1, 4):
+    mos("pmosHV", PMX + i * 3.88, PMY, 7.5, 2.0, 1, "VDDA", "VDDA", "VDDA")
 wire("S1", "M3", PMX - 0.05, PMY + 0.3, PMX + 3 * 3.88 + 2.7, PMY + 1.2)
 wire("S2", "M3", PMX - 0.05, PMY + 2.2, PMX + 2 * 3.88 + 2.7, PMY + 3.1)
 gate_strap("PG", PMX, PMX + 3 * 3.88 + 2.7, (PMY + 7.85, PMY + 8.25))
@@ -446,13 +448,14 @@ wire("PA", "M5", PMX + 8.05, PCY + 0.3, middle_gap + 0.5, PCY + 1.6)
 wire("PA", "M5", middle_gap - 0.5, y3 + 3.3, middle_gap + 0.5, PCY + 1.6)
 label("PA", "M5", middle_gap, PCY + 1.0)
 label("PB", "M3", left_bar, PCY + 1.0)
-place("ntap1", {"w": "1u", "l": "12u"}, PMX - 4.0, PCY - 1.0)
-stack("VDDA", ["M1", "M2", "M3"], PMX - 3.9, PMY + 4.3, PMX - 3.1, PMY + 7.1)
-wire("VDDA", "M3", PMX - 3.9, PMY + 4.3, PMX + 3 * 3.88 + 2.7, PMY + 7.1)
+for tap in (PMX - 8.0, PMX + 4 * 3.88 + 3.7):
+    place("ntap1", {"w": "1u", "l": "12u"}, tap, PCY - 1.0)
+    stack("VDDA", ["M1", "M2", "M3"], tap + 0.1, PMY + 4.3, tap + 0.9, PMY + 7.1)
+wire("VDDA", "M3", PMX - 7.9, PMY + 4.3, PMX + 4 * 3.88 + 4.6, PMY + 7.1)
 stack("VDDA", ["M4", "M5"], PMX + 1.0, PMY + 4.3, PMX + 3 * 3.88 + 1.7, PMY + 7.1)
 wire("VDDA", "TM1", PMX - 1.0, PMY + 4.0, PMX + 3 * 3.88 + 3.7, YA + TAP_Y + 6.0)
-shape("NWell", PMX - 4.8, PCY - 1.8, PMX + 3 * 3.88 + 3.4, PMY + 8.2)
-shape("ThickGateOx", PMX - 4.8, PCY - 1.8, PMX + 3 * 3.88 + 3.4, PMY + 8.2)
+shape("NWell", PMX - 8.8, PCY - 1.8, PMX + 4 * 3.88 + 5.4, PMY + 8.2)
+shape("ThickGateOx", PMX - 8.8, PCY - 1.8, PMX + 4 * 3.88 + 5.4, PMY + 8.2)
 
 
 # Draw the test pair
@@ -464,6 +467,14 @@ for i, which in enumerate(ORDER):
     mos("nmosHV", TNX + i * 23.0, TNY, 5.0, 5.0, 4, "TNG", "VSS", "SINKR" if which == "R" else "SINKZ")
 end_p = TPX + 7 * 3.88 + 2.68
 end_n = TNX + 7 * 23.0 + 21.82
+
+# close both rows with dummies
+first_p, last_p = TPX - 3.88, end_p + 3.88
+first_n, last_n = TNX - 6.68, end_n + 6.68
+for x in (first_p, end_p + 1.2):
+    mos("pmosHV", x, TPY, 5.0, 2.0, 1, "VDDA", "VDDA", "VDDA")
+for x in (first_n, end_n + 1.0):
+    mos("nmosHV", x, TNY, 5.0, 5.0, 1, "VSS", "VSS", "VSS")
 wire("REP_IN", "M3", TPX, TPY + 0.3, end_p, TPY + 1.05)
 wire("ZQ", "M3", TPX, TPY + 1.4, end_p, TPY + 2.2)
 gate_strap("TPG", TPX, end_p, (TPY + 5.35, TPY + 5.75))
@@ -475,17 +486,17 @@ for net, x, y in (("REP_IN", TPX + 1, TPY + 0.7), ("ZQ", TPX + 1, TPY + 1.8), ("
     label(net, "M3" if net not in ("TPG", "TNG") else "M2", x, y)
 
 # tie the well and substrate over the test pair
-place("ntap1", {"w": "1u", "l": "%gu" % (end_p - TPX + 1.0)}, end_p + 0.5, TPY + 6.6, 90)
-stack("VDDA", ["M1", "M2", "M3"], TPX, TPY + 6.7, end_p, TPY + 7.5)
-wire("VDDA", "M3", TPX - 0.5, TPY + 2.9, end_p + 0.5, TPY + 7.5)
+place("ntap1", {"w": "1u", "l": "%gu" % (last_p - first_p + 1.0)}, last_p + 0.5, TPY + 6.6, 90)
+stack("VDDA", ["M1", "M2", "M3"], first_p, TPY + 6.7, last_p, TPY + 7.5)
+wire("VDDA", "M3", first_p - 0.5, TPY + 2.9, last_p + 0.5, TPY + 7.5)
 stack("VDDA", ["M4", "M5"], TPX + 1.0, TPY + 3.0, end_p - 1.0, TPY + 7.4)
 wire("VDDA", "TM1", TPX + 1.5, TPY + 3.0, end_p - 1.5, YA + TAP_Y + 6.0)
-shape("NWell", TPX - 1.3, TPY - 0.8, end_p + 1.5, TPY + 8.3)
-shape("ThickGateOx", TPX - 1.3, TPY - 0.8, end_p + 1.5, TPY + 8.3)
-shape("ThickGateOx", TNX - 0.6, TNY - 0.8, end_n + 0.6, TNY + 6.2)
-place("ptap1", {"w": "1u", "l": "%gu" % (end_n - TNX)}, end_n, TNY + 6.6, 90)
-stack("VSS", ["M1", "M2", "M3"], TNX + 1.0, TNY + 6.7, end_n - 1.0, TNY + 7.5)
-wire("VSS", "M3", TNX - 0.5, TNY + 2.9, end_n + 0.5, TNY + 7.5)
+shape("NWell", first_p - 1.3, TPY - 0.8, last_p + 1.5, TPY + 8.3)
+shape("ThickGateOx", first_p - 1.3, TPY - 0.8, last_p + 1.5, TPY + 8.3)
+shape("ThickGateOx", first_n - 0.6, TNY - 0.8, last_n + 0.6, TNY + 6.2)
+place("ptap1", {"w": "1u", "l": "%gu" % (last_n - first_n)}, last_n, TNY + 6.6, 90)
+stack("VSS", ["M1", "M2", "M3"], first_n + 1.0, TNY + 6.7, last_n - 1.0, TNY + 7.5)
+wire("VSS", "M3", first_n - 0.3, TNY + 2.9, last_n + 0.5, TNY + 7.5)
 label("VSS", "M3", TNX + 10.0, TNY + 7.1)
 
 # run VSS from the sinks to the PTAT pair
