@@ -90,16 +90,16 @@ def mos(kind, x, y, wf, l, ng, gate, even, odd, even_upper=True, gate_top=True):
     upper = (y + 0.55 * wf, y + wf - 0.25)
     lower = (y + 0.25, y + 0.45 * wf)
     left, right = x + 0.15, x + 0.15 + ng * pitch
-    bands = {}
+    bands = set()
     for strip in range(ng + 1):
         centre = x + 0.15 + strip * pitch
         net = even if strip % 2 == 0 else odd
         band = upper if (strip % 2 == 0) == even_upper else lower
-        bands[net] = band
+        bands.add((net, band))
         wire(net, "M1", centre - 0.105, band[0], centre + 0.105, band[1])
     if even == odd:
         wire(even, "M1", x + 0.07, upper[0], x + 0.23 + ng * pitch, upper[1])
-    for net, band in bands.items():
+    for net, band in bands:
         wire(net, "M2", left - 0.2, band[0], right + 0.2, band[1])
 
     # join the gates in a poly bar

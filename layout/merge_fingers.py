@@ -26,6 +26,11 @@ def main(source, target):
     fingers = 0
     for line in lines:
         words = line.split()
+        if len(words) >= 6 and words[0].upper().startswith("X") and words[5].lower() == "npn13g2" \
+                and len(set(words[1:5])) == 1:
+            # a dummy bipolar with every terminal on one net
+            dropped += 1
+            continue
         if len(words) < 6 or not words[0].upper().startswith("X") or words[5] not in MOS:
             kept.append(line)
             continue
