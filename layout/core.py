@@ -4,6 +4,7 @@ import sys
 
 kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [kit, kit + "/pycell4klayout-api/source/python"]
+import numpy
 import pya
 import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
@@ -548,7 +549,6 @@ for net, layer, x, y in labels:
 # Report the source supply
 # The planes are solved as one anisotropic sheet fed along their top edge, each mirror device
 # drawing its current over its strap. Vias below the plane are counted per device.
-import numpy
 
 # TopMetal2 rows carry current across, TopMetal1 columns along y
 across = STRIPE / (STRIPE + 2.2) / SHEET["TM2"]
@@ -580,16 +580,19 @@ v = numpy.zeros_like(b)
 r = b - laplacian(v)
 d = r.copy()
 rr = (r * r).sum()
+limit = 1e-20 * (b * b).sum()
 for iteration in range(20000):
     q = laplacian(d)
     alpha = rr / (d * q).sum()
     v += alpha * d
     r -= alpha * q
     new = (r * r).sum()
-    if new < 1e-30 * max(1.0, (b * b).sum()) or new == 0:
+    if new < limit:
         break
     d = r + new / rr * d
     rr = new
+else:
+    raise SystemExit("supply: the plane did not converge in 20000 iterations")
 print("supply: plane solved in %d iterations" % iteration)
 
 cut_layers = [("V2", "M2", "M3"), ("V3", "M3", "M4"), ("V4", "M4", "M5"), ("TV1", "M5", "TM1")]
