@@ -11,6 +11,10 @@ from measure import MeasureError  # noqa: E402
 
 DECKS = ["loops_front.sp", "loops_ptat.sp"]
 BROKEN = {"channel": "channel_open", "replica": "replica_open"}
+SETTLED = {"loops_ptat.sp"}
+RAMP = 10e-6
+RAMP_STOP = 30e-6
+MARGINS = ["pm_deg", "pm_deg_ptat", "pm_deg_vcas", "pm_deg_vcasr"]
 
 
 def broken_copy(cell, copy):
@@ -32,6 +36,37 @@ def broken_copy(cell, copy):
     return "\n".join([f".subckt {copy} {' '.join(ports)} BASE", *lines, f".ends {copy}", ""])
 
 
+def settled_state(corner, stem, body):
+    """Node voltages of the deck's circuit after a supply ramp, as .nodeset lines.
+
+    An operating point solved from scratch can land the PTAT loop in a wrong state at -40 C, so the .op of the
+    loop deck starts from the state that a ramp reaches."""
+    circuit = body.split(".control", 1)[0]
+    ramped, count = re.subn(r"(?mi)^VDDA VDDA 0 \{vdd\}$", f"VDDA VDDA 0 pwl(0 0 {RAMP} {{vdd}})", circuit)
+    if count != 1:
+        raise MeasureError(f"{stem} has no supply line VDDA VDDA 0 {{vdd}} to ramp")
+    name = f"{stem}_ramp"
+    text = f"""* {stem} after a supply ramp
+.include {corner.header}
+.include {corner.netlist}
+{ramped}
+.control
+tran 20n {RAMP_STOP} uic
+wrnodev {name}.ic
+.endc
+"""
+    decks.run(corner, name, text)
+    state = corner.folder / f"{name}.ic"
+    if not state.exists():
+        raise MeasureError(f"{name} wrote no state")
+    nodes = [line.replace(".ic ", ".nodeset ", 1) for line in state.read_text().split("\n") if line.startswith(".ic ")]
+    if not nodes:
+        raise MeasureError(f"{state} holds no node voltages")
+    target = corner.folder / f"{name}.nodeset"
+    target.write_text("* node voltages at the end of the ramp\n" + "\n".join(nodes) + "\n")
+    return target
+
+
 def main():
     corner = decks.Corner()
     margins = 0
@@ -40,6 +75,9 @@ def main():
         body = re.sub(r"(?m)^\.include\s+\.\./cells/", f".include {decks.ROOT}/cells/", source.split("\n", 1)[1])
         if name == "loops_front.sp":
             body = "".join(broken_copy(cell, copy) for cell, copy in BROKEN.items()) + body
+        if name in SETTLED:
+            state = settled_state(corner, Path(name).stem, body)
+            body = body.replace(".control", f".include {state}\n\n.control", 1)
         text = f"* {name} with the bench's cells\n.include {corner.header}\n.include {corner.netlist}\n{body}"
         log = decks.run(corner, Path(name).stem, text)
         if re.search(r"(?mi)^error:", log):
@@ -48,7 +86,11 @@ def main():
             if re.match(r"\s*\w+\s*=\s*\S+", line) and not line.lstrip().startswith(("Index", "Doing")):
                 print(line.strip())
         margins += len(re.findall(r"(?m)^\s*pm_deg\s*=", log))
-    if margins < 3:
+        if name in SETTLED:
+            missing = [margin for margin in MARGINS if not re.search(rf"(?m)^\s*{margin}\s*=\s*\S", log)]
+            if missing:
+                raise MeasureError(f"{name} printed no {', '.join(missing)}")
+    if margins < 4:
         raise MeasureError(f"the loop decks printed {margins} phase margins, fewer than their loops")
 
 

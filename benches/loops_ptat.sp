@@ -38,8 +38,9 @@ IIR 0 VCASRS DC 0 AC 0
 * the operating point at 125 C.
 .option rshunt=1e12
 
-* Guide the operating point away from the ptat core's zero-current state
-.nodeset v(PGD)=1.5 v(PG)=1.5 v(XPTAT.V1)=0.8 v(PA)=0.7 v(PB)=0.7
+* The operating point starts from the state after a supply ramp, which benches/loops.py
+* runs first and includes as .nodeset lines. Solved from scratch at -40 C, it can land the
+* ptat loop in a state with no loop gain.
 
 * bias group
 XPTAT PA PB PGD VBP IPDAC IPCTAT IPCASC VDDA VSS ptat_core
@@ -163,6 +164,7 @@ let pm_deg_ptat = ac2.pm_deg_ptat
 let pm_deg_vcas = ac4.pm_deg_vcas
 let pm_lower = (pm_deg_ptat + pm_deg_vcas - abs(pm_deg_ptat - pm_deg_vcas))/2
 let pm_deg = (pm_lower + pm_deg_vcasr - abs(pm_lower - pm_deg_vcasr))/2
+print pm_deg_ptat pm_deg_vcas pm_deg_vcasr
 print pm_deg
 .endc
 .end

@@ -12,7 +12,9 @@ XCR IP VSS cap_cmim w=20u l=20u
 * The feedback input is sensed at the channels' end of the VCAS line
 XN1 GA IP TA VSS sg13_hv_nmos w=10u l=1u ng=2
 XN2 FA VCASS TA VSS sg13_hv_nmos w=10u l=1u ng=2
-XNT TA NB VSS VSS sg13_hv_nmos w=4u l=5u ng=4 $ 2 uA tail
+* A 6 uA tail lets GA slew back within about 0.3 us once NB is up after a fast supply ramp. With 2 uA,
+* XPO stayed fully on for a microsecond and VCAS overshot to 2.35 V at fast_cold.
+XNT TA NB VSS VSS sg13_hv_nmos w=12u l=5u ng=12 $ 6 uA tail
 XP1 GA FA VDDA VDDA sg13_hv_pmos w=4u l=2u ng=1
 XP2 FA FA VDDA VDDA sg13_hv_pmos w=4u l=2u ng=1
 XPO VCAS GA VDDA VDDA sg13_hv_pmos w=40u l=0.5u ng=4 $ sources up to 160 uA of base current
@@ -22,22 +24,18 @@ XRZ ZA VCAS VSS rppd w=0.5u l=39u b=0 $ 20 kOhm puts the Miller zero in the left
 XCL VCAS VSS cap_cmim w=60u l=60u
 
 * VCASR buffer
+* The buffer stays on in reset and after DONE, so REN and REN_B are unused. Switched off in
+* reset, it let VCASR fall while the replica's X rose with the supply.
 XM1 GB IP TB VSS sg13_hv_nmos w=10u l=1u ng=2
 XM2 FB VCASRS TB VSS sg13_hv_nmos w=10u l=1u ng=2
-XMT TB NB TE VSS sg13_hv_nmos w=4u l=5u ng=4
-XME TE REN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMT TB NB VSS VSS sg13_hv_nmos w=4u l=5u ng=4
 XPR1 GB FB VDDA VDDA sg13_hv_pmos w=4u l=2u ng=1
 XPR2 FB FB VDDA VDDA sg13_hv_pmos w=4u l=2u ng=1
 XPRO VCASR GB VDDA VDDA sg13_hv_pmos w=20u l=0.5u ng=2
-XML VCASR NB LE VSS sg13_hv_nmos w=10u l=5u ng=10
-XMLE LE REN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XML VCASR NB VSS VSS sg13_hv_nmos w=10u l=5u ng=10
 XCMR GB ZB cap_cmim w=35u l=35u
 XRZR ZB VCASR VSS rppd w=0.5u l=39u b=0
 XCLR VCASR VSS cap_cmim w=45u l=45u
-
-* replica buffer off
-XPRF GB REN VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1
-XMF VCASR REN_B VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * VBPC
 * A PMOS follower drives the 13 pF of cascode gates, so VBPC is pulled down fast after the ramp.

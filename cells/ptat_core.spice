@@ -11,15 +11,17 @@ XM5 S5 PG VDDA VDDA sg13_hv_pmos w=15u l=2u ng=2
 XM5C ICASC VBP S5 VDDA sg13_hv_pmos w=3.75u l=0.5u ng=1
 
 * loop amplifier input stage
+* The pair and its mirror have nine times their first area. Their offset against the 54 mV of
+* dVBE was the likely main source of the calibration code's spread.
 XMT ST PG VDDA VDDA sg13_hv_pmos w=1.9u l=1u ng=1 $ 2.5 uA tail
-XMA NA PA ST VDDA sg13_hv_pmos w=10u l=2u ng=2 $ PMOS inputs work down to V_BE at 125 C
-XMB V1 PB ST VDDA sg13_hv_pmos w=10u l=2u ng=2
-XNA NA NA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
-XNB V1 NA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMA NA PA ST VDDA sg13_hv_pmos w=30u l=6u ng=6 $ PMOS inputs work down to V_BE at 125 C
+XMB V1 PB ST VDDA sg13_hv_pmos w=30u l=6u ng=6
+XNA NA NA VSS VSS sg13_hv_nmos w=6u l=12u ng=1
+XNB V1 NA VSS VSS sg13_hv_nmos w=6u l=12u ng=1
 XCC V1 VSS cap_cmim w=30u l=30u $ dominant pole, 0.7 MHz crossover
 
 * loop amplifier output stage
-XN2 PG V1 VSS VSS sg13_hv_nmos w=8u l=4u ng=4 $ four times XNA, 5 uA into the diode
+XN2 PG V1 VSS VSS sg13_hv_nmos w=24u l=12u ng=4 $ four times XNA, 5 uA into the diode
 XMD PG PG VDDA VDDA sg13_hv_pmos w=3.75u l=1u ng=1
 
 * cascode bias

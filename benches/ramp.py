@@ -1,0 +1,128 @@
+#!/usr/bin/env python3
+"""Ramp bench: supply ramps into the calibration, junction stress of every npn13G2."""
+
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import decks  # noqa: E402
+import stress  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+RAMPS = [2e-6, 50e-6]
+# DONE comes 85 clock cycles after reset, 8.5 us, so a run that has not seen it by 12 us has failed
+SEARCH_BOUND = 12e-6
+AFTER_DONE = 0.5e-6
+
+
+def deck(corner, ramp):
+    """The calibration deck with the given ramp, reset held until the ramp ends."""
+    cosim = decks.ROOT / "build/cosim/cal_seq.so"
+    if not cosim.exists():
+        raise MeasureError(f"{cosim} is missing: run make cosim")
+    return f"""{decks.preamble(corner, f"pulsebias supply ramp of {ramp * 1e6:g} us into the calibration")}
+.model cal_seq_logic d_cosim simulation="{cosim}"
+
+* supplies
+VSUPA VDDA 0 pwl(0 0 {ramp} {{vdd}})
+VGND VSS 0 0
+VSUPD VDDD 0 pwl(0 0 {ramp} {{vddd}})
+
+* clock and reset through 50 Ohm
+* The clock starts 50 ns before reset is released. Before that its edges would reach only the
+* sequencer's bridge, held by reset, and would cost time steps through the whole ramp.
+VCLKGEN CLKGEN 0 pulse(0 {{vddd}} {ramp - 50e-9} 1n 1n 49n 100n)
+RCLK CLKGEN CLK 50
+VRSTGEN RSTGEN 0 pwl(0 0 {ramp} 0 {ramp + 1e-9} {{vddd}})
+RRST RSTGEN RST_N 50
+
+XDUT VDDA VSS VDDD CLK RST_N ZQ {decks.LINE_PORTS} VCAS DONE ERR CODE4 CODE3 CODE2 CODE1 CODE0 pulsebias
+
+* read-back pads
+CDONE DONE 0 1p
+CERR ERR 0 1p
+CCODE4 CODE4 0 1p
+CCODE3 CODE3 0 1p
+CCODE2 CODE2 0 1p
+CCODE1 CODE1 0 1p
+CCODE0 CODE0 0 1p
+
+{decks.channels()}
+{decks.resistor_pad()}
+.options klu
+"""
+
+
+def control(corner, ramp, found):
+    """Run until shortly after DONE, then print DONE's time and each device's largest V_CE and V_CB."""
+    level = corner.vddd / 2
+    nodes = " ".join(stress.voltage(node) for node in stress.saved_nodes(found))
+    return "\n".join([
+        ".control",
+        f"save v(done) v(err) {' '.join(f'v(code{bit})' for bit in range(5))} {nodes}",
+        f"stop when v(done) > {level}",
+        f"tran 20n {ramp + SEARCH_BOUND} uic",
+        "let last = length(time) - 1",
+        "let done_seen = v(done)[last]",
+        "let done_at = time[last]",
+        "print done_seen done_at",
+        f"if done_seen gt {level}",
+        "  delete all",
+        f"  let stop_at = done_at + {AFTER_DONE}",
+        "  stop when time > stop_at",
+        "  resume",
+        "end",
+        "let last = length(time) - 1",
+        "let code_end = " + " + ".join(f"{1 << bit}*(v(code{bit})[last] gt {level})" for bit in range(5)),
+        f"let err_end = v(err)[last] gt {level}",
+        "print code_end err_end",
+        *stress.control_lines(found),
+        ".endc",
+    ])
+
+
+def run_ramp(corner, ramp):
+    name = f"ramp{ramp * 1e6:g}us"
+    top = deck(corner, ramp)
+    texts = [Path(corner.netlist).read_text(), (decks.ROOT / "cells/pulsebias.spice").read_text(), top]
+    found = stress.distinct(stress.devices(texts))
+    log = decks.run(corner, name, top + control(corner, ramp, found) + "\n")
+    done = {key: float(value) for key, value in
+            re.findall(r"(?m)^\s*(done_seen|done_at|code_end|err_end)\s*=\s*(\S+)", log)}
+    if len(done) != 4:
+        raise MeasureError(f"{name} printed no DONE state")
+    if done["done_seen"] <= corner.vddd / 2:
+        raise MeasureError(f"DONE never rose within {(ramp + SEARCH_BOUND) * 1e6:g} us of the {name} run")
+    print(f"{name}: DONE at {(done['done_at'] - ramp) * 1e6:.3f} us after the ramp with code {done['code_end']:.0f}, "
+          f"ERR {done['err_end']:.0f}, {len(found)} distinct devices", flush=True)
+    return stress.printed(log, found)
+
+
+def main():
+    corner = decks.Corner()
+    worst = {"vce": (None, -1.0, None), "vcb": (None, -1.0, None)}
+
+    # Ramp and rank
+    for ramp in RAMPS:
+        result = run_ramp(corner, ramp)
+        label = f"{ramp * 1e6:g}us"
+        for column, kind in enumerate(("vce", "vcb")):
+            path, value = stress.worst(result, column)
+            print(f"ramp{label}_{kind}_max_v = {value:.4f}")
+            print(f"ramp{label} worst {kind}: {path}")
+            if value > worst[kind][1]:
+                worst[kind] = (path, value, label)
+
+    # Report the whole run
+    for kind in ("vce", "vcb"):
+        path, value, label = worst[kind]
+        print(f"worst {kind} device: {path} on the {label} ramp")
+        print(f"{kind}_max_v = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, stress.StressError) as problem:
+        sys.exit(f"ramp bench: {problem}")
