@@ -21,7 +21,7 @@ XPO VCAS GA VDDA VDDA sg13_hv_pmos w=40u l=0.5u ng=4 $ sources up to 160 uA of b
 XNL VCAS NB VSS VSS sg13_hv_nmos w=10u l=5u ng=10 $ 5 uA keeps the pass device alive
 XCM GA ZA cap_cmim w=35u l=35u
 XRZ ZA VCAS VSS rppd w=0.5u l=39u b=0 $ 20 kOhm puts the Miller zero in the left half plane
-XCL VCAS VSS cap_cmim w=60u l=60u
+XCL VCAS VSS cap_cmim w=85u l=85u $ 11 pF holds VCAS while the channels' base currents arrive at power-up
 
 * VCASR buffer
 * The buffer stays on in reset and after DONE, so REN and REN_B are unused. Switched off in
