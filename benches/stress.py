@@ -3,6 +3,7 @@
 import re
 
 DEVICE = "npn13g2"
+KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
 
 
 class StressError(Exception):
@@ -61,7 +62,7 @@ def devices(texts):
     found, top = subcircuits(texts)
     result = []
 
-    def walk(lines, prefix, mapping, ports):
+    def walk(lines, prefix, mapping):
         for words in lines:
             nodes, cell = instance(words)
             name = prefix + words[0]
@@ -76,14 +77,16 @@ def devices(texts):
                     raise StressError(f"{name} has fewer than three terminals")
                 result.append((name, full[0], full[1], full[2]))
                 continue
-            if cell not in found:
+            if cell in KIT_DEVICES:
                 continue
+            if cell not in found:
+                raise StressError(f"{name} uses {cell}, which is neither defined nor a known kit device")
             inner_ports, inner_lines = found[cell]
             if len(inner_ports) != len(full):
                 raise StressError(f"{name} connects {len(full)} nodes to {cell}, which has {len(inner_ports)} ports")
-            walk(inner_lines, name + ".", dict(zip(inner_ports, full)), inner_ports)
+            walk(inner_lines, name + ".", dict(zip(inner_ports, full)))
 
-    walk(top, "", {}, [])
+    walk(top, "", {})
     if not result:
         raise StressError("the netlist holds no npn13G2")
     return result

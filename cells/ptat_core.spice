@@ -18,7 +18,7 @@ XMA NA PA ST VDDA sg13_hv_pmos w=30u l=6u ng=6 $ PMOS inputs work down to V_BE a
 XMB V1 PB ST VDDA sg13_hv_pmos w=30u l=6u ng=6
 XNA NA NA VSS VSS sg13_hv_nmos w=6u l=12u ng=1
 XNB V1 NA VSS VSS sg13_hv_nmos w=6u l=12u ng=1
-XCC V1 VSS cap_cmim w=30u l=30u $ dominant pole, 0.7 MHz crossover
+XCC V1 VSS cap_cmim w=30u l=30u $ dominant pole, 0.45 to 0.65 MHz crossover
 
 * loop amplifier output stage
 XN2 PG V1 VSS VSS sg13_hv_nmos w=24u l=12u ng=4 $ four times XNA, 5 uA into the diode

@@ -58,6 +58,11 @@ def test_a_netlist_without_devices_fails():
         stress.devices(["* nothing\nR1 a 0 1k\n"])
 
 
+def test_an_unknown_subcircuit_fails():
+    with pytest.raises(stress.StressError, match="mystery"):
+        stress.devices([CELLS, DECK + "XM1 N1 N2 mystery\n"])
+
+
 def test_a_port_count_mismatch_fails():
     with pytest.raises(stress.StressError):
         stress.devices([CELLS, "XDUT N1 0 top\n"])
