@@ -107,6 +107,8 @@ def main():
     for ramp in RAMPS:
         result = run_ramp(corner, ramp)
         label = f"{ramp * 1e6:g}us"
+        for path, (vce, vcb) in sorted(result.items(), key=lambda item: -item[1][0]):
+            print(f"ramp{label} {path}: largest V_CE {vce:.4f} V, V_CB {vcb:.4f} V")
         for column, kind in enumerate(("vce", "vcb")):
             path, value = stress.worst(result, column)
             print(f"ramp{label}_{kind}_max_v = {value:.4f}")
