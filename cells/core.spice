@@ -55,11 +55,19 @@ XRP PE VSS VSS rppd w=2u l=42.4u b=0
 * Cascodes are drawn at half the length to keep VBPC's load near 13 pF
 * The references share the outputs' 1 um length: at 2 um their ratio to the outputs moved by 1.10 to
 * 1.16 over the corners and with temperature, which the frozen code does not follow (Design review, review of the changed plan)
-XMR MR PGL VDDA VDDA sg13_hv_pmos w=30u l=1u ng=2 $ one unit, 40 uA at Vov near 0.2 V
+* Each reference is four units, two in series and two in parallel. That keeps the outputs' unit, the
+* current and the gate voltage, and the fourfold area halves the mismatch that set the line-to-replica ratio.
+XMRA1 MR1 PGL VDDA VDDA sg13_hv_pmos w=30u l=1u ng=2 $ the outputs' unit, 40 uA in all at Vov near 0.2 V
+XMRB1 MR PGL MR1 VDDA sg13_hv_pmos w=30u l=1u ng=2 $ middle nodes kept apart, as each series pair is drawn within one tier
+XMRA2 MR2 PGL VDDA VDDA sg13_hv_pmos w=30u l=1u ng=2
+XMRB2 MR PGL MR2 VDDA sg13_hv_pmos w=30u l=1u ng=2
 XMRC PGL VBPC MR VDDA sg13_hv_pmos w=15u l=0.5u ng=2
 
 * replica reference
-XMQ MQ PGR VDDA VDDA sg13_hv_pmos w=30u l=1u ng=2
+XMQA1 MQ1 PGR VDDA VDDA sg13_hv_pmos w=30u l=1u ng=2
+XMQB1 MQ PGR MQ1 VDDA sg13_hv_pmos w=30u l=1u ng=2
+XMQA2 MQ2 PGR VDDA VDDA sg13_hv_pmos w=30u l=1u ng=2
+XMQB2 MQ PGR MQ2 VDDA sg13_hv_pmos w=30u l=1u ng=2
 XMQC PGR VBPC MQ VDDA sg13_hv_pmos w=15u l=0.5u ng=2
 
 * channel outputs

@@ -205,45 +205,80 @@ def dummy_pair(xm, ngm, xc, ngc, y):
     vdda_column(middle - 0.6, middle + 0.6, c["upper"][0], m["upper"][1])
 
 
-centre_bars = {"PGL": -7.0, "MR": -5.0, "MQ": -3.0, "SQ": 3.0, "PGR": 5.0, "REPL": 7.0}
+# Run the bars over the lower units only
+# They are 0.6 um wide at a 1 um pitch, so that the upper units and the middle of XMQO keep
+# their VDDA metal up to the plane.
+centre_bars = {"PGL": -5.21, "MR": -4.21, "MQ": -3.21, "SQ": 3.21, "PGR": 4.21, "REPL": 5.21}
 keepout = pya.Region()
 for net, offset in centre_bars.items():
-    wire(net, "M5", CENTRE + offset - 0.5, YA + 10.0, CENTRE + offset + 0.5, YA + 4 * TY + 2.0)
-    keepout.insert(box(CENTRE + offset - 1.0, YA, CENTRE + offset + 1.0, YA + 4 * TY + 3.0))
+    wire(net, "M5", CENTRE + offset - 0.3, YA + 10.0, CENTRE + offset + 0.3, YA + 4 * TY + 2.0)
+    keepout.insert(box(CENTRE + offset - 0.6, YA, CENTRE + offset + 0.6, YA + 4 * TY + 3.0))
     if net in ("PGL", "PGR", "REPL"):
         label(net, "M5", CENTRE + offset, YA + 4 * TY + 1.5)
 
 
 def centre_stub(net, x_from, y1, y2):
     bar = CENTRE + centre_bars[net]
-    wire(net, "M3", min(x_from, bar - 0.5), y1, max(x_from, bar + 0.5), y2)
-    wire(net, "M4", bar - 0.5, y1, bar + 0.5, y2)
+    wire(net, "M3", min(x_from, bar - 0.3), y1, max(x_from, bar + 0.3), y2)
+    wire(net, "M4", bar - 0.3, y1, bar + 0.3, y2)
 
 
-def reference_pair(y, first, second):
-    # two single-finger references side by side, each with its cascode below
+# Order the reference units across a tier
+# A marks an upper (VDDA-side) unit and B a lower one. Tier 2 holds this row turned about the
+# array's centre, so both references keep one centroid. The lower units in slots 3 and 4 sit
+# over the cascodes.
+REFERENCE_ORDER = ["RA", "QA", "QB", "RB", "QB", "RB", "RA", "QA"]
+SLOT = 2.68
+FIRST_SLOT = CENTRE - 10.22
+
+
+def reference_tier(y, order, branch):
+    # place one series pair of each reference
     names = {"R": ("PGL", "MR"), "Q": ("PGR", "MQ")}
-    for side, which in ((-1, first), (1, second)):
+    run_level = {"R": (25.5, 26.3), "Q": (27.0, 27.8)}
+    spans = {}
+    for slot, unit in enumerate(order):
+        which, part = unit
         gate, node = names[which]
-        xm = CENTRE - 0.5 - 1.68 if side < 0 else CENTRE + 0.5
-        xc = CENTRE - 0.5 - 1.18 if side < 0 else CENTRE + 0.5
-        m = mos("pmosHV", xm, y + MIRROR_Y, WF_M, 1.0, 1, gate, "VDDA", node)
-        sources.append(("XMR" if which == "R" else "XMQ", 20e-6, m))
-        c = mos("pmosHV", xc, y + CASCODE_Y, WF_C, 0.5, 1, "VBPC", node, gate, gate_top=False)
-        stack("VDDA", ["M3", "M4", "M5"], m["left"] - 0.2, m["upper"][0], m["right"] + 0.2, m["upper"][1])
-        wire(node, "M2", max(m["left"], c["left"]) - 0.2, c["upper"][0],
-             min(m["right"], c["right"]) + 0.2, m["lower"][1])
-        # gate up to its stub level, cascode drain and node out to their bars
-        level = (38.0, 38.5) if gate == "PGL" else (38.9, 39.4)
+        middle = node + branch
+        level = run_level[which]
+        xm = FIRST_SLOT + slot * SLOT
+        if part == "A":
+            m = mos("pmosHV", xm, y + MIRROR_Y, WF_M, 1.0, 1, gate, "VDDA", middle)
+            sources.append(("XM" + which, 10e-6, m))
+            stack("VDDA", ["M3", "M4", "M5"], m["left"] - 0.2, m["upper"][0], m["right"] + 0.2, m["upper"][1])
+            wire(middle, "M3", m["left"] + 0.24, y + level[0], m["right"] - 0.24, y + level[1])
+        else:
+            m = mos("pmosHV", xm, y + MIRROR_Y, WF_M, 1.0, 1, gate, middle, node)
+            wire(middle, "M3", m["left"] + 0.24, y + level[0], m["right"] - 0.24, m["upper"][1])
+            stub = (22.0, 23.0) if node == "MR" else (24.0, 25.0)
+            centre_stub(node, m["left"] + 0.69, y + stub[0], y + stub[1])
+        spans.setdefault(which, []).append(xm)
+
+        # run the gate up to its stub level
+        rise = (38.0, 38.5) if gate == "PGL" else (38.9, 39.4)
         xg = xm + 0.34 + 0.5
-        wire(gate, "M2", xg - 0.3, m["bar"][0] - 0.05, xg + 0.3, y + level[1])
-        centre_stub(gate, xg, y + level[0], y + level[1])
-        drain = (11.5, 12.5) if gate == "PGL" else (13.0, 14.0)
-        centre_stub(gate, c["left"] + 0.44, y + drain[0], y + drain[1])
-        stub = (22.0, 23.0) if node == "MR" else (24.0, 25.0)
-        centre_stub(node, m["left"] + 0.69, y + stub[0], y + stub[1])
-    dummy_pair(CENTRE - 0.5 - 1.68 - 1.0 - 16.86, 12, CENTRE - 0.5 - 1.18 - 1.0 - 12.62, 14, y)
-    dummy_pair(CENTRE + 0.5 + 1.68 + 1.0, 12, CENTRE + 0.5 + 1.18 + 1.0, 14, y)
+        wire(gate, "M2", xg - 0.3, m["bar"][0] - 0.05, xg + 0.3, y + rise[1])
+        centre_stub(gate, xg, y + rise[0], y + rise[1])
+
+        # place the cascode, its source straight up to the lower unit's drain
+        if slot in (3, 4):
+            xc = xm + 0.5 if slot == 3 else xm
+            c = mos("pmosHV", xc, y + CASCODE_Y, WF_C, 0.5, 1, "VBPC", node, gate, gate_top=False)
+            wire(node, "M2", max(m["left"], c["left"]) - 0.2, c["upper"][0],
+                 min(m["right"], c["right"]) + 0.2, m["lower"][1])
+            drain = (11.5, 12.5) if gate == "PGL" else (13.0, 14.0)
+            centre_stub(gate, c["left"] + 0.44, y + drain[0], y + drain[1])
+
+    # join each middle node along the tier
+    for which, xs in spans.items():
+        level = run_level[which]
+        wire(names[which][1] + branch, "M4", min(xs) + 0.39, y + level[0], max(xs) + 1.29, y + level[1])
+
+    # close both rows with dummies
+    edge = 10.22 + 1.0
+    dummy_pair(CENTRE - edge - 8.58, 6, CENTRE - 2.68 - 17.02, 19, y)
+    dummy_pair(CENTRE + edge, 6, CENTRE + 2.68, 19, y)
 
 
 def replica_half(y):
@@ -281,7 +316,8 @@ for t in range(4):
     if t in (0, 3):
         replica_half(y)
     else:
-        reference_pair(y, "R" if t == 1 else "Q", "Q" if t == 1 else "R")
+        order = REFERENCE_ORDER if t == 1 else REFERENCE_ORDER[::-1]
+        reference_tier(y, order, str(t))
 
     # close each row with dummies
     dummy_pair(XA - 5.0, 2, XA - 4.0, 2, y)
