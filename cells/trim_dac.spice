@@ -6,21 +6,19 @@
 XND NB NB VSS VSS sg13_hv_nmos w=20u l=5u ng=20
 
 * channel array
-* Legs are twice the diode unit's length, for matching. A unit is 1.92u/10u rather than 2u/10u
-* because the longer device carries about 5 % more at the same W/L, and 1.92u gives the diode's
-* I_P/20 within 0.2 % at typ. Switches scale with the legs to keep the same drop a unit.
+* switches scale with the legs to keep the same drop a unit
 XNCF UC NB VSS VSS sg13_hv_nmos w=47u l=5u ng=47
-XNC0 LC0 NB VSS VSS sg13_hv_nmos w=1.92u l=10u ng=1
+XNC0 LC0 NB VSS VSS sg13_hv_nmos w=1u l=5u ng=1
 XSC0 LC0 D0 UC VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XNC1 LC1 NB VSS VSS sg13_hv_nmos w=3.84u l=10u ng=2
+XNC1 LC1 NB VSS VSS sg13_hv_nmos w=2u l=5u ng=2
 XSC1 LC1 D1 UC VSS sg13_hv_nmos w=2u l=0.45u ng=2
-XNC2 LC2 NB VSS VSS sg13_hv_nmos w=7.68u l=10u ng=4
+XNC2 LC2 NB VSS VSS sg13_hv_nmos w=4u l=5u ng=4
 XSC2 LC2 D2 UC VSS sg13_hv_nmos w=4u l=0.45u ng=4
-XNC3 LC3 NB VSS VSS sg13_hv_nmos w=15.36u l=10u ng=8
+XNC3 LC3 NB VSS VSS sg13_hv_nmos w=8u l=5u ng=8
 XSC3 LC3 D3 UC VSS sg13_hv_nmos w=8u l=0.45u ng=8
-XNC4 LC4 NB VSS VSS sg13_hv_nmos w=30.72u l=10u ng=16
+XNC4 LC4 NB VSS VSS sg13_hv_nmos w=16u l=5u ng=16
 XSC4 LC4 D4 UC VSS sg13_hv_nmos w=16u l=0.45u ng=16
-XNCH LCH NB VSS VSS sg13_hv_nmos w=1.91u l=20u ng=1 $ half of a unit within 0.2 % at typ
+XNCH LCH NB VSS VSS sg13_hv_nmos w=1u l=10u ng=1 $ half unit
 XSCH LCH HALF UC VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * sum cascode
@@ -29,17 +27,17 @@ XKC IREF VCN UC VSS sg13_hv_nmos w=80u l=1u ng=8 $ wide, so the legs keep 0.4 V 
 
 * replica copy array
 XNRF UR NB VSS VSS sg13_hv_nmos w=47u l=5u ng=47
-XNR0 LR0 NB VSS VSS sg13_hv_nmos w=1.92u l=10u ng=1
+XNR0 LR0 NB VSS VSS sg13_hv_nmos w=1u l=5u ng=1
 XSR0 LR0 D0 UR VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XNR1 LR1 NB VSS VSS sg13_hv_nmos w=3.84u l=10u ng=2
+XNR1 LR1 NB VSS VSS sg13_hv_nmos w=2u l=5u ng=2
 XSR1 LR1 D1 UR VSS sg13_hv_nmos w=2u l=0.45u ng=2
-XNR2 LR2 NB VSS VSS sg13_hv_nmos w=7.68u l=10u ng=4
+XNR2 LR2 NB VSS VSS sg13_hv_nmos w=4u l=5u ng=4
 XSR2 LR2 D2 UR VSS sg13_hv_nmos w=4u l=0.45u ng=4
-XNR3 LR3 NB VSS VSS sg13_hv_nmos w=15.36u l=10u ng=8
+XNR3 LR3 NB VSS VSS sg13_hv_nmos w=8u l=5u ng=8
 XSR3 LR3 D3 UR VSS sg13_hv_nmos w=8u l=0.45u ng=8
-XNR4 LR4 NB VSS VSS sg13_hv_nmos w=30.72u l=10u ng=16
+XNR4 LR4 NB VSS VSS sg13_hv_nmos w=16u l=5u ng=16
 XSR4 LR4 D4 UR VSS sg13_hv_nmos w=16u l=0.45u ng=16
-XNRH LRH NB VSS VSS sg13_hv_nmos w=1.91u l=20u ng=1 $ half unit
+XNRH LRH NB VSS VSS sg13_hv_nmos w=1u l=10u ng=1 $ half unit
 XSRH LRH HALF UR VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * replica sum cascode
