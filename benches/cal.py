@@ -10,9 +10,15 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 RAMP_END = 10e-6
-STOP = 30e-6
-IDLE_WINDOW = (25e-6, 30e-6)
+# The clock starts 0.95 us before reset is released, at the phase it would have had from 50 ns
+CLOCK_START = 9.05e-6
+STOP = 22e-6
+IDLE_WINDOW = (21e-6, 22e-6)
 AGREEMENT = 0.01
+# The code row judges the best-code search at typical alone
+SEARCH_CORNERS = ("typ",)
+# One code moves the step difference by about this much
+SLOPE = -145e-6
 PROBES = ["v(done)", "v(err)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(xdut.step)",
           "v(xdut.xana.repl)", "i(vsupa)", "i(vsupd)"] + [f"i(vline{index})" for index in range(decks.CHANNELS)]
 
@@ -30,7 +36,7 @@ VGND VSS 0 0
 VSUPD VDDD 0 pwl(0 0 {RAMP_END} {{vddd}})
 
 * clock and reset through 50 Ohm
-VCLKGEN CLKGEN 0 pulse(0 {{vddd}} 50n 1n 1n 49n 100n)
+VCLKGEN CLKGEN 0 pulse(0 {{vddd}} {CLOCK_START} 1n 1n 49n 100n)
 RCLK CLKGEN CLK 50
 VRSTGEN RSTGEN 0 pwl(0 0 {RAMP_END} 0 {RAMP_END + 1e-9} {{vddd}})
 RRST RSTGEN RST_N 50
@@ -57,7 +63,7 @@ tran 20n {STOP} uic
 wrdata tran.txt {' '.join(PROBES)}
 .endc
 """
-    decks.run(corner, "tran", lines, minutes=12)
+    decks.run(corner, "tran", lines)
     rows = measure.read_table(corner.folder / "tran.txt", 2 * len(PROBES))
     times = [row[0] for row in rows]
     return times, {probe: [row[2 * index + 1] for row in rows] for index, probe in enumerate(PROBES)}
@@ -108,17 +114,18 @@ def main():
         print(f"line{index}_ma_done = {lines_done[index] * 1e3:.5f}")
         print(f"line{index}_ma_end = {lines_end[index] * 1e3:.5f}")
         print(f"line{index}_ma_op = {lines_op[index] * 1e3:.5f}")
-    for index, ((magnitude, phase), (magnitude_200, phase_200)) in enumerate(impedances):
+    for index, [(magnitude, phase)] in enumerate(impedances):
         print(f"r_in_ohm = {magnitude:.4f}")
         print(f"r_in{index}_phase_deg = {phase:.3f}")
-        print(f"r_in{index}_200mhz_ohm = {magnitude_200:.4f}")
-        print(f"r_in{index}_200mhz_phase_deg = {phase_200:.3f}")
     if not (measure.agree(lines_op, lines_done, AGREEMENT) and measure.agree(lines_op, lines_end, AGREEMENT)):
         raise MeasureError("the line currents of the transient after DONE differ by more than 1 % from the "
                            "operating point of the .ac run, so R_in was not measured in the state the sequencer left")
 
     # Best code by a frozen-code search of the replica
-    crossing, kept, seen = measure.crossing(lambda trial: decks.step_difference(corner, trial))
+    if corner.name not in SEARCH_CORNERS:
+        print(f"note: the best-code search runs at {', '.join(SEARCH_CORNERS)} alone, where the code row judges it")
+        return
+    crossing, kept, seen = measure.crossing_from(lambda trial: decks.step_difference(corner, trial), code, SLOPE)
     for trial, difference in seen.items():
         print(f"step_difference_uv_code{trial} = {difference * 1e6:.3f}")
     print(f"best_crossing = {crossing:.3f}")

@@ -1,5 +1,7 @@
 """Deck parts and ngspice runs shared by the command benches."""
 
+import cmath
+import math
 import os
 import re
 import subprocess
@@ -12,14 +14,12 @@ ROOT = Path(__file__).resolve().parents[1]
 CHANNELS = 8
 CONTROLS = ["D4", "D3", "D2", "D1", "D0", "HALF", "BYP", "REN", "AZ", "STEP", "STROBE"]
 LINE_PORTS = " ".join(f"BIAS{index}" for index in range(CHANNELS))
-STEP_AT = 0.2e-6
-STEP_END = 1.5e-6
-STEP_SETTLED = 3e-6
-# Longer steps across a control edge drive the kit HBT's self-heating node to NaN at -40 C
-MAX_STEP = 1e-9
-POWER_UP = 4e-6
-LINES_END = 3.5e-6
-LINES_SETTLED = 5e-4
+# The kit's npn13G2 instance parameter that removes the self-heating node
+ISOTHERMAL = " selft=0"
+NPN = re.compile(r"^(x\S*\s.*\bnpn13g2\b.*)$", re.IGNORECASE | re.MULTILINE)
+SUPPLY_LINE = "VSUPA VDDA 0 {vdd}"
+SOURCE = 15
+COUPLING = 1e-9
 
 
 class Corner:
@@ -51,18 +51,22 @@ def preamble(corner, title):
     ])
 
 
-def channels(source_ac=0):
-    """Eight channels, each fed from a 15 Ohm source through an AC coupling capacitor, with an ammeter in its line."""
+def channels(source_ac=0, ports=False):
+    """Eight channels, each fed from a 15 Ohm source through an AC coupling capacitor, with an ammeter in its line.
+
+    With ports, each source is an S-parameter port of 15 Ohm in place of the source and its resistor."""
     lines = ["* channels"]
     for index in range(CHANNELS):
         lines += [
             f"VLINE{index} BIAS{index} X{index} 0",
             f"XCH{index} IN{index} X{index} VCAS VSS channel",
             f"VIN{index} IN{index} CIN{index} 0",
-            f"CCPL{index} CIN{index} SRC{index} 1n",
-            f"RSRC{index} SRC{index} GEN{index} 15",
-            f"VGEN{index} GEN{index} 0 dc 0 ac {source_ac}",
+            f"CCPL{index} CIN{index} SRC{index} {COUPLING}",
         ]
+        if ports:
+            lines.append(f"VGEN{index} SRC{index} 0 dc 0 ac 1 portnum {index + 1} z0 {SOURCE}")
+        else:
+            lines += [f"RSRC{index} SRC{index} GEN{index} {SOURCE}", f"VGEN{index} GEN{index} 0 dc 0 ac {source_ac}"]
     return "\n".join(lines) + "\n"
 
 
@@ -86,72 +90,6 @@ def frozen(corner, levels, waves=None):
     return "\n".join(lines) + "\n"
 
 
-def edge(corner, start, end, offset=0.0):
-    """A control edge at STEP_AT after offset, from one logic level to the other."""
-    low, high = (corner.vddd if start else 0), (corner.vddd if end else 0)
-    return f"pwl(0 {low} {offset + STEP_AT} {low} {offset + STEP_AT + 10e-9} {high})"
-
-
-def frozen_transient(corner, name, levels, moving, loads, probes, measures, temperature=None, supply=None, end=None):
-    """A short transient of the frozen top in which the controls named in moving switch at STEP_AT.
-
-    It starts from the operating point. Where that fails to converge, as it does at some codes at -40 C when the
-    kit HBT's self-heating stalls, the run is repeated from a supply ramp, with every time shifted by POWER_UP,
-    and with other step limits.
-    measures(offset) gives the .meas lines. Returns the log, and the state at the end as .nodeset lines."""
-    end = STEP_END if end is None else end
-    # Each later attempt starts from a supply ramp; the step limits differ because a NaN in the HBT's self-heating
-    # node at a control edge comes and goes with the exact time points
-    attempts = [(0.0, MAX_STEP), (POWER_UP, MAX_STEP), (POWER_UP, 2 * MAX_STEP), (POWER_UP, MAX_STEP / 2)]
-    for number, (offset, max_step) in enumerate(attempts):
-        waves = {control: edge(corner, before, after, offset) for control, (before, after) in moving.items()}
-        text = frozen(corner, levels, waves)
-        analog = supply if supply is not None else "{vdd}"
-        if offset:
-            text = text.replace("VSUPA VDDA 0 {vdd}", f"VSUPA VDDA 0 pwl(0 0 {POWER_UP / 2} {analog})")
-            text = text.replace("VSUPD VDDD 0 {vddd}", f"VSUPD VDDD 0 pwl(0 0 {POWER_UP / 2} {corner.vddd})")
-        else:
-            text = text.replace("VSUPA VDDA 0 {vdd}", f"VSUPA VDDA 0 {analog}")
-        lines = f"""{preamble(corner, f"pulsebias frozen transient {name}")}
-{text}
-{loads}
-{resistor_pad()}
-.control
-{"" if temperature is None else f"option temp={temperature}"}
-save {probes}
-tran 5n {offset + end + 20e-9} 0 {max_step}{" uic" if offset else ""}
-{measures(offset)}
-wrnodev {name}_state.ic
-.endc
-"""
-        try:
-            log = run(corner, f"{name}_try{number}" if number else name, lines)
-            break
-        except MeasureError:
-            if number == len(attempts) - 1:
-                raise
-            print(f"note: {name} failed at attempt {number + 1}, so it is run again from a supply ramp", flush=True)
-    state = corner.folder / f"{name}_state.ic"
-    nodes = [line.replace(".ic ", ".nodeset ", 1) for line in state.read_text().split("\n") if line.startswith(".ic ")]
-    if not nodes:
-        raise MeasureError(f"{state} holds no node voltages")
-    target = corner.folder / f"{name}_state.nodeset"
-    target.write_text("* node voltages at the end of the run\n" + "\n".join(nodes) + "\n")
-    return log, target
-
-
-def settled_state(corner, levels, tag, temperature=None, with_channels=True, supply=None):
-    """Node voltages of the frozen state as .nodeset lines, reached by a transient from the calibration state.
-
-    An operating point solved from scratch with the replica off fails to converge at -40 C, where the kit HBT's
-    self-heating stalls, so later runs start from these values."""
-    # The filter bypass carries no DC current, so closing it here only settles the lines faster
-    _, state = frozen_transient(corner, f"{tag}_state", levels | {"BYP": 1, "REN": 1}, {"REN": (1, levels["REN"])},
-                                channels() if with_channels else line_loads(), "v(zq)", lambda offset: "",
-                                temperature, supply)
-    return state
-
-
 def code_levels(code, **others):
     """Control levels for a DAC code (0 to 31) and the other controls by name."""
     if not 0 <= code <= 31:
@@ -160,17 +98,13 @@ def code_levels(code, **others):
     return levels | others
 
 
-def run(corner, name, text, minutes=10):
+def run(corner, name, text):
     """Run one deck in the bench's folder and return its log. Any ngspice error fails the bench."""
     deck = corner.folder / f"{name}.sp"
     deck.write_text(text if text.rstrip().endswith(".end") else text + "\n.end\n")
     log = corner.folder / f"{name}.log"
     print(f"running {name} at {corner.name}", flush=True)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"{name} ran past {minutes} minutes") from None
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
     output = done.stdout + done.stderr
     log.write_text(output)
     trouble = [line for line in output.split("\n")
@@ -180,110 +114,172 @@ def run(corner, name, text, minutes=10):
     return output
 
 
-def small_signal(corner, code, temperature=None, tag="ac", sweep=True, measured=tuple(range(CHANNELS))):
-    """Operating point and .ac of the channels with the controls that the sequencer leaves after DONE.
-
-    Each channel's impedance comes from an .ac run in which its own source alone is driven, as a strip drives it."""
-    levels = code_levels(code, HALF=1, BYP=0, REN=0, AZ=0, STEP=0, STROBE=0)
-    state = settled_state(corner, levels, tag, temperature)
-    lets = "\n".join(f"let line{index} = i(vline{index})\nprint line{index}" for index in range(CHANNELS))
-    runs = []
-    for index in measured:
-        runs += [f"alter @vgen{index}[acmag] = 1", "ac dec 40 10meg 1g",
-                 f"wrdata {tag}{index}.txt v(in{index}) i(vin{index})", f"alter @vgen{index}[acmag] = 0"]
-    lines = f"""{preamble(corner, "pulsebias channels at the calibrated code")}
-{frozen(corner, levels)}
-{channels()}
-{resistor_pad()}
-.include {state}
-.control
-{"" if temperature is None else f"option temp={temperature}"}
-op
-{lets}
-{chr(10).join(runs) if sweep else ""}
-.endc
-"""
-    log = run(corner, tag, lines)
-    lines_op = measure.printed_values(log, [f"line{index}" for index in range(CHANNELS)])
-    if not sweep:
-        return [lines_op[f"line{index}"] for index in range(CHANNELS)], []
-    impedances = []
-    for index in measured:
-        rows = measure.read_table(corner.folder / f"{tag}{index}.txt", 6)
-        frequencies = [row[0] for row in rows]
-        voltages = [complex(row[1], row[2]) for row in rows]
-        # The ammeter's current leaves the channel's input, so the input current is its negative
-        currents = [-complex(row[4], row[5]) for row in rows]
-        impedances.append([measure.impedance_at(frequencies, voltages, currents, frequency) for frequency in (100e6, 200e6)])
-    return [lines_op[f"line{index}"] for index in range(CHANNELS)], impedances
-
-
 def line_loads():
     """Resistors in place of the channels, holding each X near its working level, for runs that need no channel."""
     return "* channel stand-ins\n" + "".join(f"RLOAD{index} BIAS{index} VSS 550\n" for index in range(CHANNELS)) + "CVCAS VCAS VSS 1p\n"
 
 
+def isothermal_netlist(corner):
+    """A copy of the bench's cells with every npn13G2 instance at selft=0."""
+    target = corner.folder / "cells_isothermal.spice"
+    if not target.exists():
+        text, count = NPN.subn(lambda found: found[1] + ISOTHERMAL, Path(corner.netlist).read_text())
+        if count == 0:
+            raise MeasureError(f"{corner.netlist} holds no npn13G2 instance")
+        target.write_text(text)
+    return target
+
+
+def operating_point(corner, name, levels, loads, control, temperature=None, supply=None, isothermal_first=True,
+                    solve=True, options=""):
+    """Log of one run that solves the frozen top at the given levels with the HBT self-heating on.
+
+    With isothermal_first the isothermal circuit is solved first, from scratch, and its node voltages are the
+    .nodeset of the run with self-heating, because some of these states stall at -40 C when solved with
+    self-heating from scratch. control follows the operating point (or stands in its place, with solve false).
+    A run that ngspice can only finish as a transient operating point fails: its latches may be left anywhere."""
+    supply_line = SUPPLY_LINE if supply is None else SUPPLY_LINE.replace("{vdd}", str(supply))
+    nodeset = ""
+    if isothermal_first:
+        nodeset = f".include {isothermal_states(corner, name, [levels], loads, temperature, supply)[0]}"
+    return solved(corner, name, f"""{preamble(corner, f"pulsebias operating point {name}")}
+{frozen(corner, levels).replace(SUPPLY_LINE, supply_line)}
+{loads}
+{resistor_pad()}
+{nodeset}
+{options}
+.control
+{"" if temperature is None else f"option temp={temperature}"}
+{"op" if solve else ""}
+{control}
+.endc
+""")
+
+
+def solved(corner, name, text):
+    """Run a deck of operating points and fail where ngspice fell back to a transient operating point."""
+    log = run(corner, name, text)
+    if "transient op" in log.lower():
+        raise MeasureError(f"{name} at {corner.name} converged only as a transient operating point; see {corner.folder / name}.log")
+    return log
+
+
+def isothermal_states(corner, name, states, loads, temperature=None, supply=None):
+    """Solve each set of levels in states on the isothermal circuit, in one run, and return their .nodeset files.
+
+    Each state's levels are set by altering the control sources, so every operating point starts from scratch."""
+    supply_line = SUPPLY_LINE if supply is None else SUPPLY_LINE.replace("{vdd}", str(supply))
+    text = preamble(corner, f"pulsebias isothermal operating points {name}").replace(
+        f".include {corner.netlist}", f".include {isothermal_netlist(corner)}")
+    steps = []
+    for number, levels in enumerate(states):
+        steps += [f"alter vc{control.lower()} dc={corner.vddd if levels[control] else 0}" for control in CONTROLS]
+        steps += ["op", f"wrnodev {name}_isothermal{number}.ic"]
+    solved(corner, f"{name}_isothermal", f"""{text}
+{frozen(corner, states[0]).replace(SUPPLY_LINE, supply_line)}
+{loads}
+{resistor_pad()}
+.control
+{"" if temperature is None else f"option temp={temperature}"}
+{chr(10).join(steps)}
+.endc
+""")
+    files = []
+    for number in range(len(states)):
+        state = corner.folder / f"{name}_isothermal{number}.ic"
+        nodes = [line.replace(".ic ", ".nodeset ", 1) for line in state.read_text().split("\n") if line.startswith(".ic ")]
+        if not nodes:
+            raise MeasureError(f"{state} holds no node voltages")
+        target = state.with_suffix(".nodeset")
+        target.write_text("* node voltages of the isothermal circuit\n" + "\n".join(nodes) + "\n")
+        files.append(target)
+    return files
+
+
+def after_done(code):
+    """Control levels that the sequencer leaves after DONE."""
+    return code_levels(code, HALF=1, BYP=0, REN=0, AZ=0, STEP=0, STROBE=0)
+
+
+def small_signal(corner, code, temperature=None, tag="ac", sweep=True, measured=tuple(range(CHANNELS)),
+                 frequencies=(100e6,)):
+    """Line currents and each measured channel's input impedance in the state after DONE.
+
+    An S-parameter run drives each channel's port alone with the others terminated in 15 Ohm, as a strip drives
+    it, from a single operating point. The impedance seen at a port less the coupling capacitor's is the
+    channel's input impedance. The operating point is solved from scratch, because with the channels in place a
+    .nodeset slows every Newton iteration about fivefold, and is kept for the line currents.
+    Returns the eight line currents and, for each measured channel, a (magnitude, phase) pair at each frequency."""
+    levels = after_done(code)
+    parameters = " ".join(f"s_{index + 1}_{index + 1}" for index in measured)
+    control = []
+    for number, frequency in enumerate(frequencies if sweep else (1e6,)):
+        control += [f"sp lin 1 {frequency:g} {frequency:g}", f"wrdata {tag}_{number}.txt {parameters}"]
+    # The first run leaves its operating point in the plot op1
+    control += [f"let line{index} = op1.i(vline{index})\nprint line{index}" for index in range(CHANNELS)]
+    log = operating_point(corner, tag, levels, channels(ports=True), "\n".join(control), temperature,
+                          isothermal_first=False, solve=False, options=".option keepopinfo")
+    found = measure.printed_values(log, [f"line{index}" for index in range(CHANNELS)])
+    lines = [found[f"line{index}"] for index in range(CHANNELS)]
+    impedances = [[] for _ in measured]
+    for number, frequency in enumerate(frequencies if sweep else ()):
+        row = measure.read_table(corner.folder / f"{tag}_{number}.txt", 3 * len(measured), least=1)[-1]
+        if abs(row[0] / frequency - 1) > 1e-6:
+            raise MeasureError(f"the S-parameter run gave {row[0]:g} Hz in place of {frequency:g} Hz")
+        for position in range(len(measured)):
+            reflection = complex(row[3 * position + 1], row[3 * position + 2])
+            impedance = measure.port_impedance(reflection, SOURCE) - 1 / (2j * math.pi * frequency * COUPLING)
+            impedances[position].append((abs(impedance), math.degrees(cmath.phase(impedance))))
+    return lines, impedances
+
+
+def step_states(corner, code, temperature=None, with_channels=True):
+    """REP_IN and ZQ in both states of the test step, and the mean line current, at a frozen code without the
+    half-unit leg, each from its own operating point."""
+    low = code_levels(code, HALF=0, BYP=1, REN=1, AZ=1, STEP=0, STROBE=0)
+    high = low | {"STEP": 1}
+    loads = channels() if with_channels else line_loads()
+    name = f"dc_code{code}" if temperature is None else f"dc_code{code}_{temperature:g}c"
+    nodesets = isothermal_states(corner, name, [low, high], loads, temperature)
+    if with_channels:
+        mean_line = "(" + " + ".join(f"i(vline{index})" for index in range(CHANNELS)) + f") / {CHANNELS}"
+    else:
+        mean_line = "(" + " + ".join(f"v(bias{index})" for index in range(CHANNELS)) + f") / {CHANNELS * 550}"
+    found = {}
+    for state, levels, nodeset in (("low", low, nodesets[0]), ("high", high, nodesets[1])):
+        control = f"let rep = v(xana.rep_in)\nlet zq = v(zq)\nlet line = {mean_line}\nprint rep zq line"
+        log = operating_point(corner, f"{name}_{state}", levels, loads, control, temperature, isothermal_first=False,
+                              options=f".include {nodeset}")
+        found |= {f"{key}_{state}": value for key, value in measure.printed_values(log, ["rep", "zq", "line"]).items()}
+    return found
+
+
 def step_difference(corner, code, temperature=None, with_channels=True):
-    """Replica step less the resistor's step, in volts, at a frozen code without the half-unit leg.
+    """Replica step less the resistor's step, in volts, at a frozen code without the half-unit leg."""
+    found = step_states(corner, code, temperature, with_channels)
+    return (found["rep_high"] - found["rep_low"]) - (found["zq_high"] - found["zq_low"])
 
-    The low state is the operating point. The high state is reached by a short transient from it, because a fresh
-    operating point of the high state fails to converge at some codes at -40 C."""
-    levels = code_levels(code, HALF=0, BYP=1, REN=1, AZ=1, STEP=0, STROBE=0)
 
-    def measures(offset):
-        times = {"low": offset + STEP_AT, "high": offset + STEP_END, "early": offset + STEP_END - 0.5e-6}
-        return "\n".join(f"meas tran {kind}{state} find v({node}) at={time}"
-                         for state, time in times.items() for kind, node in (("rep", "xana.rep_in"), ("zq", "zq")))
+def lines_at_supplies(corner, code, supplies):
+    """Line currents in the state after DONE at each supply, code frozen, in the order given.
 
-    log, _ = frozen_transient(corner, f"dc_code{code}", levels, {"STEP": (0, 1)},
-                              channels() if with_channels else line_loads(), "v(xana.rep_in) v(zq)", measures, temperature)
-    found = measure.printed_values(log, ["replow", "zqlow", "rephigh", "zqhigh", "repearly", "zqearly"])
-    late = (found["rephigh"] - found["replow"]) - (found["zqhigh"] - found["zqlow"])
-    early = (found["repearly"] - found["replow"]) - (found["zqearly"] - found["zqlow"])
-    if abs(late - early) > STEP_SETTLED:
-        raise MeasureError(f"the step difference at code {code} still moves by {abs(late - early) * 1e6:.1f} uV "
-                           f"in the last 0.5 us")
-    return late
+    A DC sweep of VDDA from the lowest supply carries each solution on to the next, so only the first is solved
+    from scratch, without a .nodeset, which with the channels in place slows every Newton iteration about
+    fivefold. The supplies must be evenly spaced."""
+    ordered = sorted(supplies)
+    step = (ordered[-1] - ordered[0]) / (len(ordered) - 1) if len(ordered) > 1 else 0.1
+    if any(abs(supply - (ordered[0] + number * step)) > 1e-9 for number, supply in enumerate(ordered)):
+        raise MeasureError(f"the supplies {supplies} are not evenly spaced")
+    control = [f"dc vsupa {ordered[0]} {ordered[-1] + step / 10} {step}"]
+    control += [f"let line{index}_{number} = i(vline{index})[{number}]\nprint line{index}_{number}"
+                for number in range(len(ordered)) for index in range(CHANNELS)]
+    log = operating_point(corner, f"lines_code{code}", after_done(code), channels(), "\n".join(control),
+                          supply=ordered[0], isothermal_first=False, solve=False)
+    found = measure.printed_values(log, [f"line{index}_{number}" for number in range(len(ordered)) for index in range(CHANNELS)])
+    table = {supply: [found[f"line{index}_{number}"] for index in range(CHANNELS)] for number, supply in enumerate(ordered)}
+    return [table[supply] for supply in supplies]
 
 
 def settled_lines(corner, code, supply=None):
-    """Line currents in the state after DONE at one supply.
-
-    They are read at the end of a transient that walks REN low from the calibration state with the filter bypass
-    closed, which carries no DC current. Where they still move by more than LINES_SETTLED over its last
-    microsecond, an operating point started from the transient's end state gives them. A DC sweep of VDDA loses its
-    operating point at -40 C, where the kit HBT's self-heating stalls, so each supply is solved on its own."""
-    supply = corner.vdd if supply is None else supply
-    levels = code_levels(code, HALF=1, BYP=0, REN=0, AZ=0, STEP=0, STROBE=0)
-    tag = f"lines_code{code}_{supply * 1000:.0f}mv"
-
-    def measures_until(end):
-        return lambda offset: "\n".join(f"meas tran late{index} find i(vline{index}) at={offset + end}\n"
-                                        f"meas tran early{index} find i(vline{index}) at={offset + end - 1e-6}"
-                                        for index in range(CHANNELS))
-
-    saves = " ".join(f"i(vline{index})" for index in range(CHANNELS))
-    # A run that had to start from a supply ramp may still be settling, so a longer one follows before the fallback
-    for end in (LINES_END, 3 * LINES_END):
-        log, state = frozen_transient(corner, f"{tag}_state" if end == LINES_END else f"{tag}_long", levels | {"BYP": 1, "REN": 1},
-                                      {"REN": (1, 0)}, channels(), saves, measures_until(end), supply=supply, end=end)
-        found = measure.printed_values(log, [f"{kind}{index}" for kind in ("late", "early") for index in range(CHANNELS)])
-        late = [found[f"late{index}"] for index in range(CHANNELS)]
-        if measure.agree(late, [found[f"early{index}"] for index in range(CHANNELS)], LINES_SETTLED):
-            return late
-
-    print(f"note: the line currents at code {code} and {supply} V were still moving, so an operating point gives them", flush=True)
-    lets = "\n".join(f"let line{index} = i(vline{index})\nprint line{index}" for index in range(CHANNELS))
-    lines = f"""{preamble(corner, f"pulsebias line currents at code {code}, VDDA {supply} V")}
-{frozen(corner, levels).replace("VSUPA VDDA 0 {vdd}", f"VSUPA VDDA 0 {supply}")}
-{channels()}
-{resistor_pad()}
-.include {state}
-.control
-op
-{lets}
-.endc
-"""
-    log = run(corner, tag, lines)
-    found = measure.printed_values(log, [f"line{index}" for index in range(CHANNELS)])
-    return [found[f"line{index}"] for index in range(CHANNELS)]
+    """Line currents in the state after DONE at one supply."""
+    return lines_at_supplies(corner, code, [corner.vdd if supply is None else supply])[0]

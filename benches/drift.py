@@ -10,6 +10,8 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 TEMPERATURES = {"cold": -40, "room": 27, "hot": 125}
+FIRST_GUESS = 16
+SLOPE = -145e-6
 
 
 def main():
@@ -19,7 +21,7 @@ def main():
     def difference(code):
         return decks.step_difference(corner, code, temperature=27)
 
-    crossing, code, _ = measure.crossing(difference)
+    crossing, code, _ = measure.crossing_from(difference, FIRST_GUESS, SLOPE)
     code = min(max(code, 0), 31)
     print(f"code = {code}")
     print(f"crossing = {crossing:.3f}")

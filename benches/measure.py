@@ -26,7 +26,7 @@ def printed_values(text, names):
     return found
 
 
-def read_table(path, width):
+def read_table(path, width, least=2):
     """Rows of a wrdata file as tuples of floats; a short, empty or garbled file fails."""
     rows = []
     with open(path) as handle:
@@ -40,7 +40,7 @@ def read_table(path, width):
                 rows.append(tuple(float(word) for word in words))
             except ValueError:
                 raise MeasureError(f"{path}:{number} is not numeric: {line.strip()!r}") from None
-    if len(rows) < 2:
+    if len(rows) < least:
         raise MeasureError(f"{path} holds {len(rows)} rows")
     return rows
 
@@ -129,6 +129,13 @@ def impedance_at(frequencies, voltages, currents, frequency):
     raise MeasureError("unreachable")
 
 
+def port_impedance(reflection, reference):
+    """The impedance seen at a port from its reflection coefficient against a real reference impedance."""
+    if reflection == 1 or not (math.isfinite(reflection.real) and math.isfinite(reflection.imag)):
+        raise MeasureError(f"the reflection {reflection} gives no finite impedance")
+    return reference * (1 + reflection) / (1 - reflection)
+
+
 def largest_change_pct(reference, values):
     """The largest departure of any value from the reference, in percent of the reference."""
     if reference == 0 or not values:
@@ -170,6 +177,60 @@ def crossing(evaluate, lowest=0, highest=31):
     if slope >= 0:
         raise MeasureError(f"the step difference does not fall from code {below} to {above}")
     return below + value(below) / -slope, kept, dict(sorted(seen.items()))
+
+
+def crossing_from(evaluate, guess, slope, lowest=0, highest=31, limit=32):
+    """The same crossing as crossing(), found from a first guess and an expected slope in fewer evaluations.
+
+    Each next code comes from the line through the two evaluated codes nearest to zero (the expected slope
+    while only one is known), kept strictly inside the bracket found so far, so the search always closes in.
+    It stops when two adjacent codes bracket zero, or an end code shows that the crossing lies beyond it, and
+    fails after limit evaluations. Returns what crossing() returns."""
+    seen = {}
+
+    def value(code):
+        if code not in seen:
+            if len(seen) >= limit:
+                raise MeasureError(f"the search did not close within {limit} codes")
+            seen[code] = evaluate(code)
+            if not math.isfinite(seen[code]):
+                raise MeasureError(f"code {code} gave {seen[code]}")
+        return seen[code]
+
+    code = min(max(guess, lowest), highest)
+    while True:
+        value(code)
+        above = [trial for trial in seen if seen[trial] > 0]
+        below = [trial for trial in seen if seen[trial] <= 0]
+        if above and below and max(above) > min(below):
+            raise MeasureError(f"the step difference does not fall with the code: {dict(sorted(seen.items()))}")
+        low = max(above) if above else lowest - 1
+        high = min(below) if below else highest + 1
+        if high - low == 1 and lowest <= low and high <= highest:
+            break
+        if low == highest or high == lowest:
+            break
+        nearest = sorted(seen, key=lambda trial: abs(seen[trial]))[:2]
+        if len(nearest) == 2 and seen[nearest[0]] != seen[nearest[1]]:
+            first, second = nearest
+            estimate = first + seen[first] * (second - first) / (seen[first] - seen[second])
+        else:
+            estimate = nearest[0] + seen[nearest[0]] / -slope
+        # Take the unknown code nearest the estimate, strictly inside the bracket
+        candidates = [trial for trial in range(max(low + 1, lowest), min(high - 1, highest) + 1) if trial not in seen]
+        if not candidates:
+            raise MeasureError(f"the search ran out of codes: {dict(sorted(seen.items()))}")
+        code = min(candidates, key=lambda trial: abs(trial - estimate))
+    if low == highest:
+        below_code, above_code, kept = highest - 1, highest, highest
+    elif high == lowest:
+        below_code, above_code, kept = lowest, lowest + 1, lowest - 1
+    else:
+        below_code, above_code, kept = low, high, low
+    slope_found = value(above_code) - value(below_code)
+    if slope_found >= 0:
+        raise MeasureError(f"the step difference does not fall from code {below_code} to {above_code}")
+    return below_code + value(below_code) / -slope_found, kept, dict(sorted(seen.items()))
 
 
 def agree(first, second, tolerance):

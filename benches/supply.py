@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Supply bench: line currents from 2.25 to 2.75 V with the code frozen."""
+"""Supply bench: line currents from 2.25 to 2.75 V with the code frozen, from operating points."""
 
 import sys
 from pathlib import Path
@@ -15,7 +15,7 @@ SUPPLIES = (2.25, 2.375, 2.5, 2.625, 2.75)
 def main():
     corner = decks.Corner()
     for code in CODES:
-        table = [decks.settled_lines(corner, code, supply) for supply in SUPPLIES]
+        table = decks.lines_at_supplies(corner, code, SUPPLIES)
         middle = SUPPLIES.index(2.5)
         for index in range(decks.CHANNELS):
             wave = [row[index] for row in table]

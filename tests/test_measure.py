@@ -206,3 +206,53 @@ def test_rising_edges_are_told_from_falling_ones():
 def test_value_at_interpolates():
     assert measure.value_at([0, 1, 2], [0, 10, 30], 1.5) == pytest.approx(20)
     assert measure.value_at([0, 1, 2], [0, 10, 30], 0.25) == pytest.approx(2.5)
+
+
+# Search from a first guess
+
+@pytest.mark.parametrize("target", [0.3, 7.5, 16.25, 22.9, 30.6])
+@pytest.mark.parametrize("guess", [0, 16, 31])
+def test_crossing_from_a_guess_agrees_with_bisection(target, guess):
+    found, kept, seen = measure.crossing_from(falling(target), guess, -150e-6)
+    assert (found, kept) == pytest.approx(measure.crossing(falling(target))[:2])
+    assert len(seen) <= 4
+
+
+def test_crossing_from_a_guess_with_a_wrong_slope_and_curvature():
+    def curved(code):
+        return 150e-6 * (21.4 - code) - 2e-6 * (code - 16) ** 2
+    found, kept, seen = measure.crossing_from(curved, 16, -40e-6)
+    assert (found, kept) == pytest.approx(measure.crossing(curved)[:2])
+    assert len(seen) <= 6
+
+
+def test_crossing_from_a_guess_past_either_end():
+    found, kept, _ = measure.crossing_from(falling(33.0), 16, -150e-6)
+    assert found == pytest.approx(33.0) and kept == 31
+    found, kept, _ = measure.crossing_from(falling(-2.0), 16, -150e-6)
+    assert found == pytest.approx(-2.0) and kept == -1
+
+
+def test_crossing_from_a_guess_refuses_a_rising_difference():
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_from(lambda code: 150e-6 * (code - 16.3), 16, -150e-6)
+
+
+def test_crossing_from_a_guess_is_bounded_by_a_count():
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_from(falling(20.5), 0, -1.0, limit=2)
+
+
+# Impedance from a port's reflection
+
+@pytest.mark.parametrize("load", [15.0, 14.2 - 0.3j, 100.0, 1.0 + 5j])
+def test_port_impedance_inverts_the_reflection(load):
+    reflection = (load - 15) / (load + 15)
+    assert measure.port_impedance(complex(reflection), 15) == pytest.approx(load)
+
+
+def test_port_impedance_fails_on_an_open_or_a_nan():
+    with pytest.raises(measure.MeasureError):
+        measure.port_impedance(1 + 0j, 15)
+    with pytest.raises(measure.MeasureError):
+        measure.port_impedance(complex(float("nan"), 0), 15)
