@@ -14,12 +14,20 @@ ROOT = Path(__file__).resolve().parents[1]
 CHANNELS = 8
 CONTROLS = ["D4", "D3", "D2", "D1", "D0", "HALF", "BYP", "REN", "AZ", "STEP", "STROBE"]
 LINE_PORTS = " ".join(f"BIAS{index}" for index in range(CHANNELS))
-# The kit's npn13G2 instance parameter that removes the self-heating node
-ISOTHERMAL = " selft=0"
-NPN = re.compile(r"^(x\S*\s.*\bnpn13g2\b.*)$", re.IGNORECASE | re.MULTILINE)
 SUPPLY_LINE = "VSUPA VDDA 0 {vdd}"
 SOURCE = 15
 COUPLING = 1e-9
+# Test step edge for the high state's starting point
+EDGE_AT = 20e-9
+EDGE_RUN = 300e-9
+# Solved low states of the search, by folder, temperature and load
+SOLVED = {}
+# Supply ramp into a first state
+RAMP = 2e-6
+RAMP_RUN = 6e-6
+RAMP_STEP = 10e-9
+# Longer steps across a control edge drive the kit HBT's self-heating node to NaN at -40 C
+MAX_STEP = 1e-9
 
 
 class Corner:
@@ -119,34 +127,16 @@ def line_loads():
     return "* channel stand-ins\n" + "".join(f"RLOAD{index} BIAS{index} VSS 550\n" for index in range(CHANNELS)) + "CVCAS VCAS VSS 1p\n"
 
 
-def isothermal_netlist(corner):
-    """A copy of the bench's cells with every npn13G2 instance at selft=0."""
-    target = corner.folder / "cells_isothermal.spice"
-    if not target.exists():
-        text, count = NPN.subn(lambda found: found[1] + ISOTHERMAL, Path(corner.netlist).read_text())
-        if count == 0:
-            raise MeasureError(f"{corner.netlist} holds no npn13G2 instance")
-        target.write_text(text)
-    return target
-
-
-def operating_point(corner, name, levels, loads, control, temperature=None, supply=None, isothermal_first=True,
-                    solve=True, options=""):
+def operating_point(corner, name, levels, loads, control, temperature=None, supply=None, solve=True, options=""):
     """Log of one run that solves the frozen top at the given levels with the HBT self-heating on.
 
-    With isothermal_first the isothermal circuit is solved first, from scratch, and its node voltages are the
-    .nodeset of the run with self-heating, because some of these states stall at -40 C when solved with
-    self-heating from scratch. control follows the operating point (or stands in its place, with solve false).
-    A run that ngspice can only finish as a transient operating point fails: its latches may be left anywhere."""
+    options holds the .nodeset to start from. control follows the operating point (or stands in its place, with
+    solve false)."""
     supply_line = SUPPLY_LINE if supply is None else SUPPLY_LINE.replace("{vdd}", str(supply))
-    nodeset = ""
-    if isothermal_first:
-        nodeset = f".include {isothermal_states(corner, name, [levels], loads, temperature, supply)[0]}"
     return solved(corner, name, f"""{preamble(corner, f"pulsebias operating point {name}")}
 {frozen(corner, levels).replace(SUPPLY_LINE, supply_line)}
 {loads}
 {resistor_pad()}
-{nodeset}
 {options}
 .control
 {"" if temperature is None else f"option temp={temperature}"}
@@ -157,43 +147,37 @@ def operating_point(corner, name, levels, loads, control, temperature=None, supp
 
 
 def solved(corner, name, text):
-    """Run a deck of operating points and fail where ngspice fell back to a transient operating point."""
+    """Run a deck and fail where ngspice fell back to a transient operating point, which may leave latches anywhere."""
     log = run(corner, name, text)
     if "transient op" in log.lower():
         raise MeasureError(f"{name} at {corner.name} converged only as a transient operating point; see {corner.folder / name}.log")
     return log
 
 
-def isothermal_states(corner, name, states, loads, temperature=None, supply=None):
-    """Solve each set of levels in states on the isothermal circuit, in one run, and return their .nodeset files.
+def ramped_state(corner, name, levels, loads, temperature=None, supply=None):
+    """The .nodeset file of a state reached by a supply ramp with the controls held at its levels.
 
-    Each state's levels are set by altering the control sources, so every operating point starts from scratch."""
-    supply_line = SUPPLY_LINE if supply is None else SUPPLY_LINE.replace("{vdd}", str(supply))
-    text = preamble(corner, f"pulsebias isothermal operating points {name}").replace(
-        f".include {corner.netlist}", f".include {isothermal_netlist(corner)}")
-    steps = []
-    for number, levels in enumerate(states):
-        steps += [f"alter vc{control.lower()} dc={corner.vddd if levels[control] else 0}" for control in CONTROLS]
-        steps += ["op", f"wrnodev {name}_isothermal{number}.ic"]
-    solved(corner, f"{name}_isothermal", f"""{text}
-{frozen(corner, states[0]).replace(SUPPLY_LINE, supply_line)}
+    An operating point solved from scratch, isothermal or not, fails at some codes at -40 C, where the PTAT pair
+    stalls, so every chain of states starts from the supply ramp that powers the chip up."""
+    analog = "{vdd}" if supply is None else str(supply)
+    text = frozen(corner, levels).replace(SUPPLY_LINE, f"VSUPA VDDA 0 pwl(0 0 {RAMP} {analog})")
+    text = text.replace("VSUPD VDDD 0 {vddd}", f"VSUPD VDDD 0 pwl(0 0 {RAMP} {corner.vddd})")
+    for control in CONTROLS:
+        if levels[control]:
+            text = text.replace(f"VC{control} {control} 0 {corner.vddd}", f"VC{control} {control} 0 pwl(0 0 {RAMP} {corner.vddd})")
+    state = corner.folder / f"{name}_ramped.ic"
+    solved(corner, f"{name}_ramp", f"""{preamble(corner, f"pulsebias supply ramp into {name}")}
+{text}
 {loads}
 {resistor_pad()}
 .control
 {"" if temperature is None else f"option temp={temperature}"}
-{chr(10).join(steps)}
+save v(zq)
+tran 10n {RAMP_RUN} 0 {RAMP_STEP} uic
+wrnodev {state.name}
 .endc
 """)
-    files = []
-    for number in range(len(states)):
-        state = corner.folder / f"{name}_isothermal{number}.ic"
-        nodes = [line.replace(".ic ", ".nodeset ", 1) for line in state.read_text().split("\n") if line.startswith(".ic ")]
-        if not nodes:
-            raise MeasureError(f"{state} holds no node voltages")
-        target = state.with_suffix(".nodeset")
-        target.write_text("* node voltages of the isothermal circuit\n" + "\n".join(nodes) + "\n")
-        files.append(target)
-    return files
+    return as_nodeset(state)
 
 
 def after_done(code):
@@ -206,11 +190,11 @@ def small_signal(corner, code, temperature=None, tag="ac", sweep=True, measured=
     """Line currents and each measured channel's input impedance in the state after DONE.
 
     An S-parameter run drives each channel's port alone with the others terminated in 15 Ohm, as a strip drives
-    it, from a single operating point. The impedance seen at a port less the coupling capacitor's is the
-    channel's input impedance. The operating point is solved from scratch, because with the channels in place a
-    .nodeset slows every Newton iteration about fivefold, and is kept for the line currents.
+    it, from a single operating point, which is kept for the line currents. The impedance seen at a port less the
+    coupling capacitor's is the channel's input impedance.
     Returns the eight line currents and, for each measured channel, a (magnitude, phase) pair at each frequency."""
     levels = after_done(code)
+    nodeset = ramped_state(corner, tag, levels, channels(), temperature)
     parameters = " ".join(f"s_{index + 1}_{index + 1}" for index in measured)
     control = []
     for number, frequency in enumerate(frequencies if sweep else (1e6,)):
@@ -218,7 +202,7 @@ def small_signal(corner, code, temperature=None, tag="ac", sweep=True, measured=
     # The first run leaves its operating point in the plot op1
     control += [f"let line{index} = op1.i(vline{index})\nprint line{index}" for index in range(CHANNELS)]
     log = operating_point(corner, tag, levels, channels(ports=True), "\n".join(control), temperature,
-                          isothermal_first=False, solve=False, options=".option keepopinfo")
+                          solve=False, options=f".option keepopinfo\n.include {nodeset}")
     found = measure.printed_values(log, [f"line{index}" for index in range(CHANNELS)])
     lines = [found[f"line{index}"] for index in range(CHANNELS)]
     impedances = [[] for _ in measured]
@@ -235,23 +219,86 @@ def small_signal(corner, code, temperature=None, tag="ac", sweep=True, measured=
 
 def step_states(corner, code, temperature=None, with_channels=True):
     """REP_IN and ZQ in both states of the test step, and the mean line current, at a frozen code without the
-    half-unit leg, each from its own operating point."""
+    half-unit leg, each from its own operating point.
+
+    Operating points solved from scratch fail at some codes at -40 C, isothermal or not. So each state is solved
+    from the node voltages at the end of a short transient that reaches it as the sequencer does: the first code
+    from a supply ramp, a later one by switching the code bits from the nearest code already solved, and the high
+    state by the step edge from the low one."""
     low = code_levels(code, HALF=0, BYP=1, REN=1, AZ=1, STEP=0, STROBE=0)
     high = low | {"STEP": 1}
     loads = channels() if with_channels else line_loads()
     name = f"dc_code{code}" if temperature is None else f"dc_code{code}_{temperature:g}c"
-    nodesets = isothermal_states(corner, name, [low, high], loads, temperature)
     if with_channels:
         mean_line = "(" + " + ".join(f"i(vline{index})" for index in range(CHANNELS)) + f") / {CHANNELS}"
     else:
         mean_line = "(" + " + ".join(f"v(bias{index})" for index in range(CHANNELS)) + f") / {CHANNELS * 550}"
-    found = {}
-    for state, levels, nodeset in (("low", low, nodesets[0]), ("high", high, nodesets[1])):
-        control = f"let rep = v(xana.rep_in)\nlet zq = v(zq)\nlet line = {mean_line}\nprint rep zq line"
-        log = operating_point(corner, f"{name}_{state}", levels, loads, control, temperature, isothermal_first=False,
-                              options=f".include {nodeset}")
-        found |= {f"{key}_{state}": value for key, value in measure.printed_values(log, ["rep", "zq", "line"]).items()}
+    reads = f"let rep = v(xana.rep_in)\nlet zq = v(zq)\nlet line = {mean_line}\nprint rep zq line"
+    temperature_line = "" if temperature is None else f"option temp={temperature}"
+    known = SOLVED.setdefault((corner.folder, temperature, with_channels), {})
+
+    # Reach the low state
+    if known:
+        nearest = min(known, key=lambda solved_code: (abs(solved_code - code), solved_code))
+        before = code_levels(nearest, **{control: low[control] for control in CONTROLS if not control.startswith("D")})
+        waves = {f"D{bit}": edge(corner, before[f"D{bit}"], low[f"D{bit}"]) for bit in range(5)}
+        reached = corner.folder / f"{name}_reached.ic"
+        solved(corner, f"{name}_switch", f"""{preamble(corner, f"pulsebias code {nearest} switched to {code}")}
+{frozen(corner, before, waves)}
+{loads}
+{resistor_pad()}
+.include {known[nearest]}
+.control
+{temperature_line}
+save v(zq)
+tran 1n {EDGE_RUN} 0 {MAX_STEP}
+wrnodev {reached.name}
+.endc
+""")
+        nodeset = as_nodeset(reached)
+    else:
+        nodeset = ramped_state(corner, name, low, loads, temperature)
+
+    # Solve it, then step the test current
+    exact = corner.folder / f"{name}_low.ic"
+    stepped = corner.folder / f"{name}_stepped.ic"
+    log = solved(corner, f"{name}_low", f"""{preamble(corner, f"pulsebias test step at code {code}")}
+{frozen(corner, low, {"STEP": edge(corner, 0, 1)})}
+{loads}
+{resistor_pad()}
+.include {nodeset}
+.control
+{temperature_line}
+op
+{reads}
+wrnodev {exact.name}
+save v(zq)
+tran 1n {EDGE_RUN} 0 {MAX_STEP}
+wrnodev {stepped.name}
+.endc
+""")
+    found = {f"{key}_low": value for key, value in measure.printed_values(log, ["rep", "zq", "line"]).items()}
+    known[code] = as_nodeset(exact)
+    log = operating_point(corner, f"{name}_high", high, loads, reads, temperature,
+                          options=f".include {as_nodeset(stepped)}")
+    found |= {f"{key}_high": value for key, value in measure.printed_values(log, ["rep", "zq", "line"]).items()}
     return found
+
+
+def edge(corner, start, end):
+    """A control source from one logic level to the other at EDGE_AT."""
+    low, high = (corner.vddd if start else 0), (corner.vddd if end else 0)
+    return f"pwl(0 {low} {EDGE_AT} {low} {EDGE_AT + 10e-9} {high})"
+
+
+def as_nodeset(state):
+    """The node voltages that wrnodev wrote, as a .nodeset file beside it."""
+    nodes = [line.replace(".ic ", ".nodeset ", 1) for line in state.read_text().split("\n") if line.startswith(".ic ")]
+    if not nodes:
+        raise MeasureError(f"{state} holds no node voltages")
+    target = state.with_suffix(".nodeset")
+    target.write_text(f"* node voltages from {state.name}\n" + "\n".join(nodes) + "\n")
+    return target
 
 
 def step_difference(corner, code, temperature=None, with_channels=True):
@@ -263,9 +310,8 @@ def step_difference(corner, code, temperature=None, with_channels=True):
 def lines_at_supplies(corner, code, supplies):
     """Line currents in the state after DONE at each supply, code frozen, in the order given.
 
-    A DC sweep of VDDA from the lowest supply carries each solution on to the next, so only the first is solved
-    from scratch, without a .nodeset, which with the channels in place slows every Newton iteration about
-    fivefold. The supplies must be evenly spaced."""
+    The lowest supply is solved from the end of a supply ramp, and a DC sweep of VDDA carries each solution on to
+    the next. The supplies must be evenly spaced."""
     ordered = sorted(supplies)
     step = (ordered[-1] - ordered[0]) / (len(ordered) - 1) if len(ordered) > 1 else 0.1
     if any(abs(supply - (ordered[0] + number * step)) > 1e-9 for number, supply in enumerate(ordered)):
@@ -273,8 +319,10 @@ def lines_at_supplies(corner, code, supplies):
     control = [f"dc vsupa {ordered[0]} {ordered[-1] + step / 10} {step}"]
     control += [f"let line{index}_{number} = i(vline{index})[{number}]\nprint line{index}_{number}"
                 for number in range(len(ordered)) for index in range(CHANNELS)]
-    log = operating_point(corner, f"lines_code{code}", after_done(code), channels(), "\n".join(control),
-                          supply=ordered[0], isothermal_first=False, solve=False)
+    name = f"lines_code{code}"
+    nodeset = ramped_state(corner, name, after_done(code), channels(), supply=ordered[0])
+    log = operating_point(corner, name, after_done(code), channels(), "\n".join(control), supply=ordered[0],
+                          solve=False, options=f".include {nodeset}")
     found = measure.printed_values(log, [f"line{index}_{number}" for number in range(len(ordered)) for index in range(CHANNELS)])
     table = {supply: [found[f"line{index}_{number}"] for index in range(CHANNELS)] for number, supply in enumerate(ordered)}
     return [table[supply] for supply in supplies]
