@@ -15,6 +15,7 @@ CHANNELS = 8
 CONTROLS = ["D4", "D3", "D2", "D1", "D0", "HALF", "BYP", "REN", "AZ", "STEP", "STROBE"]
 LINE_PORTS = " ".join(f"BIAS{index}" for index in range(CHANNELS))
 SUPPLY_LINE = "VSUPA VDDA 0 {vdd}"
+THERMAL_DEVICE = re.compile(r"^(x\S+)\s.*\bnpn13g2\b", re.IGNORECASE | re.MULTILINE)
 SOURCE = 15
 COUPLING = 1e-9
 # Test step edge for the high state's starting point
@@ -177,7 +178,7 @@ tran 10n {RAMP_RUN} 0 {RAMP_STEP} uic
 wrnodev {state.name}
 .endc
 """)
-    return as_nodeset(state)
+    return as_nodeset(corner, state)
 
 
 def after_done(code):
@@ -255,7 +256,7 @@ tran 1n {EDGE_RUN} 0 {MAX_STEP}
 wrnodev {reached.name}
 .endc
 """)
-        nodeset = as_nodeset(reached)
+        nodeset = as_nodeset(corner, reached)
     else:
         nodeset = ramped_state(corner, name, low, loads, temperature)
 
@@ -278,9 +279,9 @@ wrnodev {stepped.name}
 .endc
 """)
     found = {f"{key}_low": value for key, value in measure.printed_values(log, ["rep", "zq", "line"]).items()}
-    known[code] = as_nodeset(exact)
+    known[code] = as_nodeset(corner, exact)
     log = operating_point(corner, f"{name}_high", high, loads, reads, temperature,
-                          options=f".include {as_nodeset(stepped)}")
+                          options=f".include {as_nodeset(corner, stepped)}")
     found |= {f"{key}_high": value for key, value in measure.printed_values(log, ["rep", "zq", "line"]).items()}
     return found
 
@@ -291,9 +292,21 @@ def edge(corner, start, end):
     return f"pwl(0 {low} {EDGE_AT} {low} {EDGE_AT + 10e-9} {high})"
 
 
-def as_nodeset(state):
-    """The node voltages that wrnodev wrote, as a .nodeset file beside it."""
-    nodes = [line.replace(".ic ", ".nodeset ", 1) for line in state.read_text().split("\n") if line.startswith(".ic ")]
+def as_nodeset(corner, state):
+    """The node voltages that wrnodev wrote, as a .nodeset file beside it, without the self-heating nodes.
+
+    A .nodeset on the HBTs' and resistors' thermal nodes made the operating point with the channels fail at -40 C
+    (NaN in the kit HBT's temperature limiting) or take five times longer, so those nodes start from ambient."""
+    devices = {name.lower() for name in THERMAL_DEVICE.findall(Path(corner.netlist).read_text())}
+    nodes = []
+    for line in state.read_text().split("\n"):
+        found = re.match(r"\.ic v\((\S+)\)", line)
+        if not found:
+            continue
+        path = found[1].split(".")
+        if path[-1] == "dt" or (path[-1] == "t" and len(path) > 1 and path[-2] in devices):
+            continue
+        nodes.append(line.replace(".ic ", ".nodeset ", 1))
     if not nodes:
         raise MeasureError(f"{state} holds no node voltages")
     target = state.with_suffix(".nodeset")
