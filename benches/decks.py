@@ -23,6 +23,9 @@ EDGE_AT = 20e-9
 EDGE_RUN = 300e-9
 # Solved low states of the search, by folder, temperature and load
 SOLVED = {}
+# Temperature sweep into the state after DONE
+ROOM = 27
+TEMPERATURE_STEP = 3
 # Supply ramp into a first state
 RAMP = 2e-6
 RAMP_RUN = 6e-6
@@ -155,6 +158,20 @@ def solved(corner, name, text):
     return log
 
 
+def swept_state(corner, name, levels, loads, temperature=None, supply=None):
+    """The .nodeset file of a state solved at 27 C and carried to the bench's temperature by a DC sweep.
+
+    The state after DONE fails to converge at -40 C both from scratch and from the end of a supply ramp, with the
+    PTAT pair stalled, but it converges at 27 C, and steps of 3 K or less carry it to any corner's temperature."""
+    target = corner.temp if temperature is None else temperature
+    steps = max(1, math.ceil(abs(target - ROOM) / TEMPERATURE_STEP))
+    step = (target - ROOM) / steps
+    sweep = f"dc temp {ROOM} {target + step / 10:g} {step:g}" if target != ROOM else f"option temp={ROOM}\nop"
+    state = corner.folder / f"{name}_swept.ic"
+    operating_point(corner, f"{name}_sweep", levels, loads, f"{sweep}\nwrnodev {state.name}", supply=supply, solve=False)
+    return as_nodeset(corner, state)
+
+
 def ramped_state(corner, name, levels, loads, temperature=None, supply=None):
     """The .nodeset file of a state reached by a supply ramp with the controls held at its levels.
 
@@ -195,7 +212,7 @@ def small_signal(corner, code, temperature=None, tag="ac", sweep=True, measured=
     coupling capacitor's is the channel's input impedance.
     Returns the eight line currents and, for each measured channel, a (magnitude, phase) pair at each frequency."""
     levels = after_done(code)
-    nodeset = ramped_state(corner, tag, levels, channels(), temperature)
+    nodeset = swept_state(corner, tag, levels, channels(), temperature)
     parameters = " ".join(f"s_{index + 1}_{index + 1}" for index in measured)
     control = []
     for number, frequency in enumerate(frequencies if sweep else (1e6,)):
@@ -323,8 +340,8 @@ def step_difference(corner, code, temperature=None, with_channels=True):
 def lines_at_supplies(corner, code, supplies):
     """Line currents in the state after DONE at each supply, code frozen, in the order given.
 
-    The lowest supply is solved from the end of a supply ramp, and a DC sweep of VDDA carries each solution on to
-    the next. The supplies must be evenly spaced."""
+    The lowest supply is solved from a temperature sweep, and a DC sweep of VDDA carries each solution on to the
+    next. The supplies must be evenly spaced."""
     ordered = sorted(supplies)
     step = (ordered[-1] - ordered[0]) / (len(ordered) - 1) if len(ordered) > 1 else 0.1
     if any(abs(supply - (ordered[0] + number * step)) > 1e-9 for number, supply in enumerate(ordered)):
@@ -333,7 +350,7 @@ def lines_at_supplies(corner, code, supplies):
     control += [f"let line{index}_{number} = i(vline{index})[{number}]\nprint line{index}_{number}"
                 for number in range(len(ordered)) for index in range(CHANNELS)]
     name = f"lines_code{code}"
-    nodeset = ramped_state(corner, name, after_done(code), channels(), supply=ordered[0])
+    nodeset = swept_state(corner, name, after_done(code), channels(), supply=ordered[0])
     log = operating_point(corner, name, after_done(code), channels(), "\n".join(control), supply=ordered[0],
                           solve=False, options=f".include {nodeset}")
     found = measure.printed_values(log, [f"line{index}_{number}" for number in range(len(ordered)) for index in range(CHANNELS)])
