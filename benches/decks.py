@@ -26,10 +26,6 @@ SOLVED = {}
 # Temperature sweep into the state after DONE
 ROOM = 27
 TEMPERATURE_STEP = 3
-# Supply ramp into a first state
-RAMP = 2e-6
-RAMP_RUN = 6e-6
-RAMP_STEP = 10e-9
 # Longer steps across a control edge drive the kit HBT's self-heating node to NaN at -40 C
 MAX_STEP = 1e-9
 
@@ -161,40 +157,14 @@ def solved(corner, name, text):
 def swept_state(corner, name, levels, loads, temperature=None, supply=None):
     """The .nodeset file of a state solved at 27 C and carried to the bench's temperature by a DC sweep.
 
-    The state after DONE fails to converge at -40 C both from scratch and from the end of a supply ramp, with the
-    PTAT pair stalled, but it converges at 27 C, and steps of 3 K or less carry it to any corner's temperature."""
+    Operating points of the frozen top solved from scratch fail at some codes at -40 C, with the PTAT pair stalled,
+    but they converge at 27 C, and steps of 3 K or less carry them to any corner's temperature."""
     target = corner.temp if temperature is None else temperature
     steps = max(1, math.ceil(abs(target - ROOM) / TEMPERATURE_STEP))
     step = (target - ROOM) / steps
     sweep = f"dc temp {ROOM} {target + step / 10:g} {step:g}" if target != ROOM else f"option temp={ROOM}\nop"
     state = corner.folder / f"{name}_swept.ic"
     operating_point(corner, f"{name}_sweep", levels, loads, f"{sweep}\nwrnodev {state.name}", supply=supply, solve=False)
-    return as_nodeset(corner, state)
-
-
-def ramped_state(corner, name, levels, loads, temperature=None, supply=None):
-    """The .nodeset file of a state reached by a supply ramp with the controls held at its levels.
-
-    An operating point solved from scratch, isothermal or not, fails at some codes at -40 C, where the PTAT pair
-    stalls, so every chain of states starts from the supply ramp that powers the chip up."""
-    analog = "{vdd}" if supply is None else str(supply)
-    text = frozen(corner, levels).replace(SUPPLY_LINE, f"VSUPA VDDA 0 pwl(0 0 {RAMP} {analog})")
-    text = text.replace("VSUPD VDDD 0 {vddd}", f"VSUPD VDDD 0 pwl(0 0 {RAMP} {corner.vddd})")
-    for control in CONTROLS:
-        if levels[control]:
-            text = text.replace(f"VC{control} {control} 0 {corner.vddd}", f"VC{control} {control} 0 pwl(0 0 {RAMP} {corner.vddd})")
-    state = corner.folder / f"{name}_ramped.ic"
-    solved(corner, f"{name}_ramp", f"""{preamble(corner, f"pulsebias supply ramp into {name}")}
-{text}
-{loads}
-{resistor_pad()}
-.control
-{"" if temperature is None else f"option temp={temperature}"}
-save v(zq)
-tran 10n {RAMP_RUN} 0 {RAMP_STEP} uic
-wrnodev {state.name}
-.endc
-""")
     return as_nodeset(corner, state)
 
 
@@ -240,9 +210,9 @@ def step_states(corner, code, temperature=None, with_channels=True):
     half-unit leg, each from its own operating point.
 
     Operating points solved from scratch fail at some codes at -40 C, isothermal or not. So each state is solved
-    from the node voltages at the end of a short transient that reaches it as the sequencer does: the first code
-    from a supply ramp, a later one by switching the code bits from the nearest code already solved, and the high
-    state by the step edge from the low one."""
+    from node voltages near it: the first code from a temperature sweep, a later one from the end of a short
+    transient that switches the code bits from the nearest code already solved, and the high state from one that
+    moves the step edge, as the sequencer does."""
     low = code_levels(code, HALF=0, BYP=1, REN=1, AZ=1, STEP=0, STROBE=0)
     high = low | {"STEP": 1}
     loads = channels() if with_channels else line_loads()
@@ -275,7 +245,7 @@ wrnodev {reached.name}
 """)
         nodeset = as_nodeset(corner, reached)
     else:
-        nodeset = ramped_state(corner, name, low, loads, temperature)
+        nodeset = swept_state(corner, name, low, loads, temperature)
 
     # Solve it, then step the test current
     exact = corner.folder / f"{name}_low.ic"
