@@ -23,9 +23,11 @@ EDGE_AT = 20e-9
 EDGE_RUN = 300e-9
 # Solved low states of the search, by folder, temperature and load
 SOLVED = {}
-# Temperature sweep into the state after DONE
-ROOM = 27
-TEMPERATURE_STEP = 3
+# Supply ramp into a first state
+RAMP = 2e-6
+RAMP_RUN = 6e-6
+RAMP_STEP = 10e-9
+BYPASS_OPENS = 0.5e-6
 # Longer steps across a control edge drive the kit HBT's self-heating node to NaN at -40 C
 MAX_STEP = 1e-9
 
@@ -154,18 +156,35 @@ def solved(corner, name, text):
     return log
 
 
-def swept_state(corner, name, levels, loads, temperature=None, supply=None):
-    """The .nodeset file of a state solved at 27 C and carried to the bench's temperature by a DC sweep.
+def ramped_state(corner, name, levels, loads, temperature=None, supply=None):
+    """The .nodeset file of a state reached by a supply ramp with the controls held at its levels.
 
-    Operating points of the frozen top solved from scratch fail at some codes at -40 C, with the PTAT pair stalled,
-    but they converge at 27 C, and steps of 3 K or less carry them to any corner's temperature."""
-    target = corner.temp if temperature is None else temperature
-    steps = max(1, math.ceil(abs(target - ROOM) / TEMPERATURE_STEP))
-    step = (target - ROOM) / steps
-    sweep = f"dc temp {ROOM} {target + step / 10:g} {step:g}" if target != ROOM else f"option temp={ROOM}\nop"
-    state = corner.folder / f"{name}_swept.ic"
-    operating_point(corner, f"{name}_sweep", levels, loads, f"{sweep}\nwrnodev {state.name}", supply=supply, solve=False)
+    An operating point solved from scratch, isothermal or not, fails at some codes at -40 C, where the PTAT pair
+    stalls, so every chain of states starts from the supply ramp that powers the chip up. The filter bypass is
+    held closed until shortly before the end, because it carries no DC current and settles the lines faster."""
+    analog = "{vdd}" if supply is None else str(supply)
+    text = frozen(corner, levels).replace(SUPPLY_LINE, f"VSUPA VDDA 0 pwl(0 0 {RAMP} {analog})")
+    text = text.replace("VSUPD VDDD 0 {vddd}", f"VSUPD VDDD 0 pwl(0 0 {RAMP} {corner.vddd})")
+    if not levels["BYP"]:
+        closed = f"pwl(0 0 {RAMP} {corner.vddd} {RAMP_RUN - BYPASS_OPENS} {corner.vddd} {RAMP_RUN - BYPASS_OPENS + 10e-9} 0)"
+        text = text.replace(f"VCBYP BYP 0 0", f"VCBYP BYP 0 {closed}")
+    for control in CONTROLS:
+        if levels[control]:
+            text = text.replace(f"VC{control} {control} 0 {corner.vddd}", f"VC{control} {control} 0 pwl(0 0 {RAMP} {corner.vddd})")
+    state = corner.folder / f"{name}_ramped.ic"
+    solved(corner, f"{name}_ramp", f"""{preamble(corner, f"pulsebias supply ramp into {name}")}
+{text}
+{loads}
+{resistor_pad()}
+.control
+{"" if temperature is None else f"option temp={temperature}"}
+save v(zq)
+tran 10n {RAMP_RUN} 0 {RAMP_STEP} uic
+wrnodev {state.name}
+.endc
+""")
     return as_nodeset(corner, state)
+
 
 
 def after_done(code):
@@ -182,7 +201,7 @@ def small_signal(corner, code, temperature=None, tag="ac", sweep=True, measured=
     coupling capacitor's is the channel's input impedance.
     Returns the eight line currents and, for each measured channel, a (magnitude, phase) pair at each frequency."""
     levels = after_done(code)
-    nodeset = swept_state(corner, tag, levels, channels(), temperature)
+    nodeset = ramped_state(corner, tag, levels, channels(), temperature)
     parameters = " ".join(f"s_{index + 1}_{index + 1}" for index in measured)
     control = []
     for number, frequency in enumerate(frequencies if sweep else (1e6,)):
@@ -210,9 +229,9 @@ def step_states(corner, code, temperature=None, with_channels=True):
     half-unit leg, each from its own operating point.
 
     Operating points solved from scratch fail at some codes at -40 C, isothermal or not. So each state is solved
-    from node voltages near it: the first code from a temperature sweep, a later one from the end of a short
-    transient that switches the code bits from the nearest code already solved, and the high state from one that
-    moves the step edge, as the sequencer does."""
+    from node voltages near it: the first code from a supply ramp, a later one from the end of a short transient
+    that switches the code bits from the nearest code already solved, and the high state from one that moves the
+    step edge, as the sequencer does."""
     low = code_levels(code, HALF=0, BYP=1, REN=1, AZ=1, STEP=0, STROBE=0)
     high = low | {"STEP": 1}
     loads = channels() if with_channels else line_loads()
@@ -245,7 +264,7 @@ wrnodev {reached.name}
 """)
         nodeset = as_nodeset(corner, reached)
     else:
-        nodeset = swept_state(corner, name, low, loads, temperature)
+        nodeset = ramped_state(corner, name, low, loads, temperature)
 
     # Solve it, then step the test current
     exact = corner.folder / f"{name}_low.ic"
@@ -310,8 +329,8 @@ def step_difference(corner, code, temperature=None, with_channels=True):
 def lines_at_supplies(corner, code, supplies):
     """Line currents in the state after DONE at each supply, code frozen, in the order given.
 
-    The lowest supply is solved from a temperature sweep, and a DC sweep of VDDA carries each solution on to the
-    next. The supplies must be evenly spaced."""
+    The lowest supply is solved from the end of a supply ramp, and a DC sweep of VDDA carries each solution on to
+    the next. The supplies must be evenly spaced."""
     ordered = sorted(supplies)
     step = (ordered[-1] - ordered[0]) / (len(ordered) - 1) if len(ordered) > 1 else 0.1
     if any(abs(supply - (ordered[0] + number * step)) > 1e-9 for number, supply in enumerate(ordered)):
@@ -320,7 +339,7 @@ def lines_at_supplies(corner, code, supplies):
     control += [f"let line{index}_{number} = i(vline{index})[{number}]\nprint line{index}_{number}"
                 for number in range(len(ordered)) for index in range(CHANNELS)]
     name = f"lines_code{code}"
-    nodeset = swept_state(corner, name, after_done(code), channels(), supply=ordered[0])
+    nodeset = ramped_state(corner, name, after_done(code), channels(), supply=ordered[0])
     log = operating_point(corner, name, after_done(code), channels(), "\n".join(control), supply=ordered[0],
                           solve=False, options=f".include {nodeset}")
     found = measure.printed_values(log, [f"line{index}_{number}" for number in range(len(ordered)) for index in range(CHANNELS)])

@@ -1,0 +1,63 @@
+"""Known-answer tests of the deck helpers that need no simulation."""
+
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import decks  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CELLS = """.subckt replica IN X VCAS VSS
+XQ1a Y IN VSS VSS npn13G2 Nx=1
+XRB1 T B1 VSS rppd w=2u l=44.8u b=0
+.ends replica
+"""
+
+STATE = """* Intermediate Transient Solution
+.ic v(xana.xrep.t) = 0.7
+.ic v(xana.xrep.xq1a.t) = 0.2
+.ic v(xana.xrep.xrb1.dt) = 0.01
+.ic v(xana.rep_in) = 0.82
+"""
+
+
+def fake_corner(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+    return SimpleNamespace(netlist=str(netlist), folder=tmp_path, vddd=1.2)
+
+
+# Node voltages handed on as .nodeset
+
+def test_nodeset_drops_thermal_nodes_and_keeps_taps(tmp_path):
+    state = tmp_path / "state.ic"
+    state.write_text(STATE)
+    text = decks.as_nodeset(fake_corner(tmp_path), state).read_text()
+    assert ".nodeset v(xana.xrep.t) = 0.7" in text
+    assert ".nodeset v(xana.rep_in) = 0.82" in text
+    assert "xq1a.t" not in text and ".dt)" not in text
+
+
+def test_nodeset_fails_on_an_empty_state(tmp_path):
+    state = tmp_path / "state.ic"
+    state.write_text("* nothing\n")
+    with pytest.raises(MeasureError):
+        decks.as_nodeset(fake_corner(tmp_path), state)
+
+
+# Controls and sources
+
+def test_code_levels_set_the_bits():
+    levels = decks.code_levels(22, HALF=1)
+    assert [levels[f"D{bit}"] for bit in range(5)] == [0, 1, 1, 0, 1] and levels["HALF"] == 1
+    with pytest.raises(MeasureError):
+        decks.code_levels(32)
+
+
+def test_every_channel_gets_its_own_port():
+    text = decks.channels(ports=True)
+    assert all(f"portnum {index + 1} z0 15" in text for index in range(decks.CHANNELS))
+    assert "RSRC" not in text

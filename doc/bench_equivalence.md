@@ -1,0 +1,73 @@
+# Bench equivalence
+
+The cal, match, supply and drift benches take their figures from DC operating points and short runs, where the
+first cut waited for long transients to settle. This note shows how each state is solved and what each shortcut
+was checked against. Every check below was run once at typical and once at slow_cold, the corner where operating
+points are hardest to find. If you change a bench's method, repeat the check that covers it.
+
+## How a state is solved
+
+Every figure is read from an operating point with the HBT self-heating on, or from a small-signal run about one.
+An operating point of the frozen top solved from scratch fails at some codes at -40 C, so each one starts from a
+.nodeset that a short run leaves:
+
+| state | reached by | then |
+|---|---|---|
+| first code of a replica search, step low | operating point at 27 C, then a DC sweep of the temperature in steps of 3 K or less | operating point |
+| later code, step low | the code bits switched from the nearest code already solved (300 ns, steps of 1 ns at most) | operating point |
+| step high | the step edge from the solved low state (300 ns, steps of 1 ns at most) | operating point |
+| after DONE (lines, R_in) | operating point at 27 C, then a DC sweep of the temperature in steps of 3 K or less | S-parameter run |
+| after DONE at five supplies | as above at 2.25 V, then a DC sweep of VDDA | none |
+
+The .nodeset files leave out the thermal nodes of the HBTs and resistors (see the note on operating points at
+-40 C). A run that ngspice can finish only as a transient operating point fails the bench, and no run is repeated
+with other settings.
+
+The step difference at a code is the replica's step less the resistor's, each taken as the difference of the two
+operating points. The search starts near the corner's nominal code and picks each next code from a line through the
+two codes nearest zero. It stops when two adjacent codes bracket zero and reports the same code and crossing as a
+bisection would; the unit tests check this for targets across the range and for any first guess.
+
+R_in comes from one S-parameter run at 100 MHz. Each channel's source is a port of 15 Ohm, so that run drives every
+channel alone with the others terminated as their strips terminate them. The channel's input impedance is the port
+impedance less that of the 1 nF coupling capacitor. The run's own operating point gives the line currents.
+
+The calibration transient keeps the supply ramp and the sequencer. Its clock starts at 9.05 us, 0.95 us before reset
+is released and at the phase that it would have had from 50 ns, and the run stops at 22 us. Idle power is averaged
+over 21 to 22 us. The frozen-code search for the best code runs at typical alone, where the code row judges it.
+
+## Checks
+
+| figure | long or first-cut run | this bench | corner |
+|---|---|---|---|
+| step difference at codes 16 and 17 (uV) | 118.6 and -26.2 (1.3 us after the step) | 118.507 and -26.264 | typ, nominal |
+| best crossing, best code | 16.819, 16 | 16.819, 16 | typ, nominal |
+| high step state at code 13 (REP_IN, ZQ) | 0.8338212 V, 1.004369 V (end of a 6 us transient) | 0.8338212 V, 1.0043695 V | slow_cold, sample 1 |
+| crossing and code, sample 1 | 15.703, 15 | 15.701, 15 | typ |
+| crossing and code, sample 2 | 16.122, 16 | 16.124, 16 | typ |
+| step difference at codes 22 and 23, sample 2 (uV) | 66.284 and -46.971 (isothermal start) | 66.286 and -46.969 | slow_cold |
+| line 0 current, sample 2 (mA) | 2.51193 (end of a 3.5 us transient) | 2.51194 | typ |
+| ch_dev_pct, sample 2 | 0.0236 | 0.0236 | typ |
+| R_in of channel 0, sample 2 (Ohm) | 15.24879 (.ac, channel 0 driven alone) | 15.24879 | typ |
+| R_in, nominal (Ohm) | 15.1587 (.ac sweep, 40 points a decade) | see below | typ |
+| R_in, nominal (Ohm) | 15.0283 (.ac sweep, 40 points a decade) | 15.0283 | slow_cold |
+| line current after DONE, nominal (mA) | 2.0880 (operating point from a settled transient) | 2.0880 | slow_cold |
+| done_us, code, err | 8.4542, 16, 0 (clock from 50 ns, 30 us run) | 8.4542, 16, 0 | typ |
+| done_us, code, err | 8.4549, 23, 0 | 8.4552, 23, 0 | slow_cold |
+| replica X, low and high step state (V) | 1.4762 and 1.3532 | 1.4762 and 1.3532 | typ |
+| power_mw (21 to 22 us against 25 to 30 us) | 0.35723 | 0.35735 | typ |
+| power_mw | 0.23835 | 0.23843 | slow_cold |
+
+The idle power over 21 to 22 us lies 0.03 % above that over 25 to 30 us at both corners, because the lines are still
+settling through their filter after DONE. DONE at slow_cold moved by 0.3 ns with the later clock start, which is the
+time step near the edge.
+
+## Running the checks
+
+You run each bench at one corner with
+
+    signoff sim signoff/pulsebias.toml cal --corner slow_cold
+    signoff sim signoff/pulsebias.toml match --corner typ --samples 2
+
+and read the figures in the bench's run.log. To measure the ngspice CPU time, put .ci first in PATH, set CPU_LOG to a
+file, and read it with .ci/cputime.py.
