@@ -27,7 +27,6 @@ SOLVED = {}
 RAMP = 2e-6
 RAMP_RUN = 6e-6
 RAMP_STEP = 10e-9
-BYPASS_OPENS = 0.5e-6
 # Longer steps across a control edge drive the kit HBT's self-heating node to NaN at -40 C
 MAX_STEP = 1e-9
 
@@ -160,17 +159,16 @@ def ramped_state(corner, name, levels, loads, temperature=None, supply=None):
     """The .nodeset file of a state reached by a supply ramp with the controls held at its levels.
 
     An operating point solved from scratch, isothermal or not, fails at some codes at -40 C, where the PTAT pair
-    stalls, so every chain of states starts from the supply ramp that powers the chip up. The filter bypass is
-    held closed until shortly before the end, because it carries no DC current and settles the lines faster."""
+    stalls, so every chain of states starts from the supply ramp that powers the chip up. The filter bypass is held
+    closed throughout, because it carries no DC current and settles the lines faster. Opening it within the run
+    stopped the transient at the edge, so the bypass's control path is left out of the .nodeset instead."""
     analog = "{vdd}" if supply is None else str(supply)
     text = frozen(corner, levels).replace(SUPPLY_LINE, f"VSUPA VDDA 0 pwl(0 0 {RAMP} {analog})")
     text = text.replace("VSUPD VDDD 0 {vddd}", f"VSUPD VDDD 0 pwl(0 0 {RAMP} {corner.vddd})")
-    if not levels["BYP"]:
-        closed = f"pwl(0 0 {RAMP} {corner.vddd} {RAMP_RUN - BYPASS_OPENS} {corner.vddd} {RAMP_RUN - BYPASS_OPENS + 10e-9} 0)"
-        text = text.replace(f"VCBYP BYP 0 0", f"VCBYP BYP 0 {closed}")
     for control in CONTROLS:
-        if levels[control]:
-            text = text.replace(f"VC{control} {control} 0 {corner.vddd}", f"VC{control} {control} 0 pwl(0 0 {RAMP} {corner.vddd})")
+        if levels[control] or control == "BYP":
+            level = corner.vddd if levels[control] else 0
+            text = text.replace(f"VC{control} {control} 0 {level}\n", f"VC{control} {control} 0 pwl(0 0 {RAMP} {corner.vddd})\n")
     state = corner.folder / f"{name}_ramped.ic"
     solved(corner, f"{name}_ramp", f"""{preamble(corner, f"pulsebias supply ramp into {name}")}
 {text}
@@ -298,12 +296,16 @@ def edge(corner, start, end):
     return f"pwl(0 {low} {EDGE_AT} {low} {EDGE_AT + 10e-9} {high})"
 
 
-def as_nodeset(corner, state):
+def as_nodeset(corner, state, free=()):
     """The node voltages that wrnodev wrote, as a .nodeset file beside it, without the self-heating nodes.
 
     A .nodeset on the HBTs' and resistors' thermal nodes made the operating point with the channels fail at -40 C
     (NaN in the kit HBT's temperature limiting) or take five times longer, so those nodes start from ambient."""
     devices = {name.lower() for name in THERMAL_DEVICE.findall(Path(corner.netlist).read_text())}
+    # Controls that differ from the run that wrote the state leave their drivers and level shifters free
+    paths = [(f"xdrv{control.lower()}", f"xup{control.lower()}") for control in free]
+    loose = {control.lower() for control in free} | {f"xana.{side}{control.lower()}{tail}" for control in free
+                                                      for side in "lh" for tail in ("", "_b")}
     nodes = []
     for line in state.read_text().split("\n"):
         found = re.match(r"\.ic v\((\S+)\)", line)
@@ -311,6 +313,8 @@ def as_nodeset(corner, state):
             continue
         path = found[1].split(".")
         if path[-1] == "dt" or (path[-1] == "t" and len(path) > 1 and path[-2] in devices):
+            continue
+        if found[1] in loose or (len(path) > 2 and any(path[1] in pair for pair in paths)):
             continue
         nodes.append(line.replace(".ic ", ".nodeset ", 1))
     if not nodes:
@@ -329,22 +333,18 @@ def step_difference(corner, code, temperature=None, with_channels=True):
 def lines_at_supplies(corner, code, supplies):
     """Line currents in the state after DONE at each supply, code frozen, in the order given.
 
-    The lowest supply is solved from the end of a supply ramp, and a DC sweep of VDDA carries each solution on to
-    the next. The supplies must be evenly spaced."""
-    ordered = sorted(supplies)
-    step = (ordered[-1] - ordered[0]) / (len(ordered) - 1) if len(ordered) > 1 else 0.1
-    if any(abs(supply - (ordered[0] + number * step)) > 1e-9 for number, supply in enumerate(ordered)):
-        raise MeasureError(f"the supplies {supplies} are not evenly spaced")
-    control = [f"dc vsupa {ordered[0]} {ordered[-1] + step / 10} {step}"]
-    control += [f"let line{index}_{number} = i(vline{index})[{number}]\nprint line{index}_{number}"
-                for number in range(len(ordered)) for index in range(CHANNELS)]
-    name = f"lines_code{code}"
-    nodeset = ramped_state(corner, name, after_done(code), channels(), supply=ordered[0])
-    log = operating_point(corner, name, after_done(code), channels(), "\n".join(control), supply=ordered[0],
-                          solve=False, options=f".include {nodeset}")
-    found = measure.printed_values(log, [f"line{index}_{number}" for number in range(len(ordered)) for index in range(CHANNELS)])
-    table = {supply: [found[f"line{index}_{number}"] for index in range(CHANNELS)] for number, supply in enumerate(ordered)}
-    return [table[supply] for supply in supplies]
+    Each supply is solved on its own from the end of a supply ramp to it. A DC sweep of VDDA lost its operating
+    point at -40 C between the supplies, with steps of 125 mV and of 25 mV alike."""
+    table = []
+    for supply in supplies:
+        name = f"lines_code{code}_{supply * 1000:.0f}mv"
+        nodeset = ramped_state(corner, name, after_done(code), channels(), supply=supply)
+        control = "\n".join(f"let line{index} = i(vline{index})\nprint line{index}" for index in range(CHANNELS))
+        log = operating_point(corner, name, after_done(code), channels(), control, supply=supply,
+                              options=f".include {nodeset}")
+        found = measure.printed_values(log, [f"line{index}" for index in range(CHANNELS)])
+        table.append([found[f"line{index}"] for index in range(CHANNELS)])
+    return table
 
 
 def settled_lines(corner, code, supply=None):

@@ -61,3 +61,12 @@ def test_every_channel_gets_its_own_port():
     text = decks.channels(ports=True)
     assert all(f"portnum {index + 1} z0 15" in text for index in range(decks.CHANNELS))
     assert "RSRC" not in text
+
+
+def test_nodeset_frees_a_control_path(tmp_path):
+    state = tmp_path / "state.ic"
+    state.write_text(STATE + ".ic v(xana.hbyp) = 2.5\n.ic v(xana.hbyp_b) = 0\n.ic v(xana.xupbyp.a) = 0\n"
+                     ".ic v(xana.xdrvbyp.net1) = 1.2\n.ic v(byp) = 1.2\n.ic v(xana.hren) = 2.5\n")
+    text = decks.as_nodeset(fake_corner(tmp_path), state, free=("BYP",)).read_text()
+    assert "byp" not in text
+    assert ".nodeset v(xana.hren) = 2.5" in text and ".nodeset v(xana.rep_in) = 0.82" in text

@@ -13,14 +13,14 @@ An operating point of the frozen top solved from scratch fails at some codes at 
 
 | state | reached by | then |
 |---|---|---|
-| first code of a replica search, step low | operating point at 27 C, then a DC sweep of the temperature in steps of 3 K or less | operating point |
+| first code of a replica search, step low | supply ramp with the controls held (2 us ramp, 6 us run, steps of 10 ns at most) | operating point |
 | later code, step low | the code bits switched from the nearest code already solved (300 ns, steps of 1 ns at most) | operating point |
 | step high | the step edge from the solved low state (300 ns, steps of 1 ns at most) | operating point |
-| after DONE (lines, R_in) | operating point at 27 C, then a DC sweep of the temperature in steps of 3 K or less | S-parameter run |
+| after DONE (lines, R_in) | supply ramp as above, with the filter bypass closed until 0.5 us before the end | S-parameter run |
 | after DONE at five supplies | as above at 2.25 V, then a DC sweep of VDDA | none |
 
-The .nodeset files leave out the thermal nodes of the HBTs and resistors (see the note on operating points at
--40 C). A run that ngspice can finish only as a transient operating point fails the bench, and no run is repeated
+The filter bypass carries no DC current, so closing it during the ramp only settles the lines faster. The .nodeset
+files leave out the thermal nodes of the HBTs and resistors (see the note on operating points at -40 C). A run that ngspice can finish only as a transient operating point fails the bench, and no run is repeated
 with other settings.
 
 The step difference at a code is the replica's step less the resistor's, each taken as the difference of the two
@@ -49,7 +49,7 @@ over 21 to 22 us. The frozen-code search for the best code runs at typical alone
 | line 0 current, sample 2 (mA) | 2.51193 (end of a 3.5 us transient) | 2.51194 | typ |
 | ch_dev_pct, sample 2 | 0.0236 | 0.0236 | typ |
 | R_in of channel 0, sample 2 (Ohm) | 15.24879 (.ac, channel 0 driven alone) | 15.24879 | typ |
-| R_in, nominal (Ohm) | 15.1587 (.ac sweep, 40 points a decade) | see below | typ |
+| R_in, nominal (Ohm) | 15.1587 (.ac sweep, 40 points a decade) | 15.1587 | typ |
 | R_in, nominal (Ohm) | 15.0283 (.ac sweep, 40 points a decade) | 15.0283 | slow_cold |
 | line current after DONE, nominal (mA) | 2.0880 (operating point from a settled transient) | 2.0880 | slow_cold |
 | done_us, code, err | 8.4542, 16, 0 (clock from 50 ns, 30 us run) | 8.4542, 16, 0 | typ |

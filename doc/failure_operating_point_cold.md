@@ -15,12 +15,17 @@ state after DONE at slow_cold, sample 2, failed with NaN in the kit HBT's temper
 Newton iteration took about five times as long (25 s in place of 5 s for the same operating point).
 
 ## Fix
-Every chain of states now starts at 27 C, where the operating point converges from scratch, and a DC sweep of the
-temperature in steps of 3 K or less carries it to the corner's temperature. Each later state of the replica search
-is reached by a short transient from a solved one, as the sequencer reaches it: the code bits switch from the
-nearest code already solved, and the step edge moves the low state to the high one (300 ns, steps of 1 ns at most).
-The end of the sweep or of the transient is the .nodeset of the state's own operating point with self-heating, so
-every figure still comes from an exact DC solution. The .nodeset files leave the thermal nodes out. A supply ramp
-into each first state also worked for the search at slow_cold, samples 1 and 2, but the state after DONE at the
-nominal slow_cold corner still failed from the end of that ramp, and the ramp cost 13 to 15 s a sample. A run that
-ngspice can only finish as a transient operating point fails the bench.
+Every chain of states now starts where the chip starts, from a supply ramp with the controls held at the first
+state's levels (2 us ramp, 6 us run, steps of 10 ns at most). In the state after DONE the filter bypass is held
+closed until 0.5 us before the end of the ramp: it carries no DC current, and with it open the lines were still
+settling through the filter, so the operating point that followed failed at the nominal slow_cold corner. Each
+later state of the replica search is reached by a short transient from a solved one, as the sequencer reaches it:
+the code bits switch from the nearest code already solved, and the step edge moves the low state to the high one
+(300 ns, steps of 1 ns at most). The end of the ramp or of the transient is the .nodeset of the state's own
+operating point with self-heating, so every figure still comes from an exact DC solution. The .nodeset files leave
+the thermal nodes out.
+
+A DC sweep of the temperature from an operating point at 27 C was tried as the first step as well. It carried the
+state after DONE to -40 C at the nominal slow_cold corner and for sample 2, but the operating point at 27 C of the
+search's first state failed for sample 1 at code 23, so it was not kept. A run that ngspice can only finish as a
+transient operating point fails the bench.
