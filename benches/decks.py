@@ -181,7 +181,7 @@ tran 10n {RAMP_RUN} 0 {RAMP_STEP} uic
 wrnodev {state.name}
 .endc
 """)
-    return as_nodeset(corner, state)
+    return as_nodeset(corner, state, free=() if levels["BYP"] else ("BYP",))
 
 
 

@@ -16,11 +16,13 @@ An operating point of the frozen top solved from scratch fails at some codes at 
 | first code of a replica search, step low | supply ramp with the controls held (2 us ramp, 6 us run, steps of 10 ns at most) | operating point |
 | later code, step low | the code bits switched from the nearest code already solved (300 ns, steps of 1 ns at most) | operating point |
 | step high | the step edge from the solved low state (300 ns, steps of 1 ns at most) | operating point |
-| after DONE (lines, R_in) | supply ramp as above, with the filter bypass closed until 0.5 us before the end | S-parameter run |
-| after DONE at five supplies | as above at 2.25 V, then a DC sweep of VDDA | none |
+| after DONE (lines, R_in) | supply ramp as above, with the filter bypass held closed | S-parameter run |
+| after DONE at each of five supplies | supply ramp as above, to that supply | operating point |
 
-The filter bypass carries no DC current, so closing it during the ramp only settles the lines faster. The .nodeset
-files leave out the thermal nodes of the HBTs and resistors (see the note on operating points at -40 C). A run that ngspice can finish only as a transient operating point fails the bench, and no run is repeated
+The filter bypass carries no DC current, so holding it closed during the ramp only settles the lines faster; the
+.nodeset then leaves out the bypass's driver and level shifter, which the operating point solves with the bypass
+open. The .nodeset files also leave out the thermal nodes of the HBTs and resistors (see the note on operating
+points at -40 C). A run that ngspice can finish only as a transient operating point fails the bench, and no run is repeated
 with other settings.
 
 The step difference at a code is the replica's step less the resistor's, each taken as the difference of the two

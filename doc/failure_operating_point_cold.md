@@ -17,8 +17,10 @@ Newton iteration took about five times as long (25 s in place of 5 s for the sam
 ## Fix
 Every chain of states now starts where the chip starts, from a supply ramp with the controls held at the first
 state's levels (2 us ramp, 6 us run, steps of 10 ns at most). In the state after DONE the filter bypass is held
-closed until 0.5 us before the end of the ramp: it carries no DC current, and with it open the lines were still
-settling through the filter, so the operating point that followed failed at the nominal slow_cold corner. Each
+closed throughout the ramp, and the .nodeset leaves out its driver and level shifter. With the bypass open the
+lines were still settling through the filter at the end of the ramp, and the operating point that followed failed
+at the nominal slow_cold corner. Opening the bypass 0.5 us before the end instead stopped the ramp at that edge
+("timestep too small" in a channel's cascode, typ, sample 2), as longer steps across a control edge do. Each
 later state of the replica search is reached by a short transient from a solved one, as the sequencer reaches it:
 the code bits switch from the nearest code already solved, and the step edge moves the low state to the high one
 (300 ns, steps of 1 ns at most). The end of the ramp or of the transient is the .nodeset of the state's own
@@ -27,5 +29,8 @@ the thermal nodes out.
 
 A DC sweep of the temperature from an operating point at 27 C was tried as the first step as well. It carried the
 state after DONE to -40 C at the nominal slow_cold corner and for sample 2, but the operating point at 27 C of the
-search's first state failed for sample 1 at code 23, so it was not kept. A run that ngspice can only finish as a
-transient operating point fails the bench.
+search's first state failed for sample 1 at code 23, so it was not kept.
+
+The supply bench first carried the state after DONE from 2.25 to 2.75 V by a DC sweep of VDDA. At slow_cold,
+code 16, the sweep lost its operating point between supplies with steps of 125 mV and of 25 mV alike, so each
+supply now has its own ramp. A run that ngspice can only finish as a transient operating point fails the bench.
