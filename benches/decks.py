@@ -21,6 +21,7 @@ COUPLING = 1e-9
 # Test step edge for the high state's starting point
 EDGE_AT = 20e-9
 EDGE_RUN = 300e-9
+SUPPLY_MOVE = 100e-9
 # Solved low states of the search, by folder, temperature and load
 SOLVED = {}
 # Supply ramp into a first state
@@ -333,18 +334,38 @@ def step_difference(corner, code, temperature=None, with_channels=True):
 def lines_at_supplies(corner, code, supplies):
     """Line currents in the state after DONE at each supply, code frozen, in the order given.
 
-    Each supply is solved on its own from the end of a supply ramp to it. A DC sweep of VDDA lost its operating
-    point at -40 C between the supplies, with steps of 125 mV and of 25 mV alike."""
-    table = []
+    The corner's own supply is solved from the end of a supply ramp, and every other supply from the end of a short
+    transient that moves VDDA there from that solution. A DC sweep of VDDA lost its operating point at -40 C between
+    supplies, with steps of 125 mV and of 25 mV alike, and a ramp straight to 2.75 V stopped at typical."""
+    levels = after_done(code)
+    control = "\n".join(f"let line{index} = i(vline{index})\nprint line{index}" for index in range(CHANNELS))
+    name = f"lines_code{code}"
+    exact = corner.folder / f"{name}.ic"
+    log = operating_point(corner, name, levels, channels(), f"{control}\nwrnodev {exact.name}",
+                          options=f".include {ramped_state(corner, name, levels, channels())}")
+    solved_lines = {corner.vdd: measure.printed_values(log, [f"line{index}" for index in range(CHANNELS)])}
+    start = as_nodeset(corner, exact)
     for supply in supplies:
-        name = f"lines_code{code}_{supply * 1000:.0f}mv"
-        nodeset = ramped_state(corner, name, after_done(code), channels(), supply=supply)
-        control = "\n".join(f"let line{index} = i(vline{index})\nprint line{index}" for index in range(CHANNELS))
-        log = operating_point(corner, name, after_done(code), channels(), control, supply=supply,
-                              options=f".include {nodeset}")
-        found = measure.printed_values(log, [f"line{index}" for index in range(CHANNELS)])
-        table.append([found[f"line{index}"] for index in range(CHANNELS)])
-    return table
+        if supply in solved_lines:
+            continue
+        moved = corner.folder / f"{name}_{supply * 1000:.0f}mv_moved.ic"
+        text = frozen(corner, levels).replace(SUPPLY_LINE, f"VSUPA VDDA 0 pwl(0 {corner.vdd} {EDGE_AT} {corner.vdd} "
+                                                            f"{EDGE_AT + SUPPLY_MOVE} {supply})")
+        solved(corner, f"{name}_{supply * 1000:.0f}mv_move", f"""{preamble(corner, f"pulsebias VDDA moved to {supply} V")}
+{text}
+{channels()}
+{resistor_pad()}
+.include {start}
+.control
+save v(zq)
+tran 1n {EDGE_RUN} 0 {MAX_STEP}
+wrnodev {moved.name}
+.endc
+""")
+        log = operating_point(corner, f"{name}_{supply * 1000:.0f}mv", levels, channels(), control, supply=supply,
+                              options=f".include {as_nodeset(corner, moved)}")
+        solved_lines[supply] = measure.printed_values(log, [f"line{index}" for index in range(CHANNELS)])
+    return [[solved_lines[supply][f"line{index}"] for index in range(CHANNELS)] for supply in supplies]
 
 
 def settled_lines(corner, code, supply=None):
