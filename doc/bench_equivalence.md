@@ -17,7 +17,7 @@ An operating point of the frozen top solved from scratch fails at some codes at 
 | later code, step low | the code bits switched from the nearest code already solved (300 ns, steps of 1 ns at most) | operating point |
 | step high | the step edge from the solved low state (300 ns, steps of 1 ns at most) | operating point |
 | after DONE (lines, R_in) | supply ramp as above, with the filter bypass held closed | S-parameter run |
-| after DONE at each of five supplies | supply ramp as above, to that supply | operating point |
+| after DONE at another supply | VDDA moved there in 100 ns from the solved state at the corner's supply (300 ns run, steps of 1 ns at most) | operating point |
 
 The filter bypass carries no DC current, so holding it closed during the ramp only settles the lines faster; the
 .nodeset then leaves out the bypass's driver and level shifter, which the operating point solves with the bypass

@@ -32,5 +32,6 @@ state after DONE to -40 C at the nominal slow_cold corner and for sample 2, but 
 search's first state failed for sample 1 at code 23, so it was not kept.
 
 The supply bench first carried the state after DONE from 2.25 to 2.75 V by a DC sweep of VDDA. At slow_cold,
-code 16, the sweep lost its operating point between supplies with steps of 125 mV and of 25 mV alike, so each
-supply now has its own ramp. A run that ngspice can only finish as a transient operating point fails the bench.
+code 16, the sweep lost its operating point between supplies with steps of 125 mV and of 25 mV alike. A ramp
+straight to each supply then stopped with "timestep too small" in a channel's cascode at typ, 2.75 V, so every
+other supply is now reached by moving VDDA in 100 ns from the solved state at the corner's supply. A run that ngspice can only finish as a transient operating point fails the bench.
