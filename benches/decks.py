@@ -22,6 +22,8 @@ COUPLING = 1e-9
 EDGE_AT = 20e-9
 EDGE_RUN = 300e-9
 SUPPLY_MOVE = 100e-9
+SUPPLY_RUN = 3.5e-6
+SUPPLY_CHECK = 0.5e-6
 # Solved low states of the search, by folder, temperature and load
 SOLVED = {}
 # Supply ramp into a first state
@@ -47,14 +49,32 @@ class Corner:
         except KeyError as missing:
             raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
         self.seed = os.environ.get("SIGNOFF_SEED", "")
+        self.isothermal = False
+
+
+def isothermal_netlist(corner):
+    """A copy of the bench's cells with every npn13G2 instance at selft=0, which removes its thermal node."""
+    source = Path(corner.netlist)
+    lines = source.read_text().split("\n")
+    changed = 0
+    for number, line in enumerate(lines):
+        if THERMAL_DEVICE.match(line):
+            lines[number] = re.sub(r"\bnpn13g2\b", "npn13G2 selft=0", line, count=1, flags=re.IGNORECASE)
+            changed += 1
+    if not changed:
+        raise MeasureError(f"{source} holds no npn13G2 instance to run isothermal")
+    target = corner.folder / "cells_isothermal.spice"
+    target.write_text("\n".join(lines))
+    return target
 
 
 def preamble(corner, title):
     """Title, models, the bench's cells and the top level."""
+    netlist = isothermal_netlist(corner) if corner.isothermal else corner.netlist
     return "\n".join([
         f"* {title}",
         f".include {corner.header}",
-        f".include {corner.netlist}",
+        f".include {netlist}",
         f".include {ROOT}/cells/pulsebias.spice",
         f".param vddd={corner.vddd}",
         "",
@@ -332,11 +352,13 @@ def step_difference(corner, code, temperature=None, with_channels=True):
 
 
 def lines_at_supplies(corner, code, supplies):
-    """Line currents in the state after DONE at each supply, code frozen, in the order given.
+    """Line currents in the state after DONE at each supply, code frozen, in the order given, and the largest
+    movement of any line over the last SUPPLY_CHECK of each run that moved the supply, as a share.
 
-    The corner's own supply is solved from the end of a supply ramp, and every other supply from the end of a short
-    transient that moves VDDA there from that solution. A DC sweep of VDDA lost its operating point at -40 C between
-    supplies, with steps of 125 mV and of 25 mV alike, and a ramp straight to 2.75 V stopped at typical."""
+    The corner's own supply is an operating point solved from the end of a supply ramp. Every other supply is read at
+    the end of a transient that moves VDDA there from that solution, with the filter bypass closed, which carries no
+    DC current. Operating points at the moved supplies failed
+    at -40 C from every start tried, and a DC sweep of VDDA lost its operating point between supplies."""
     levels = after_done(code)
     control = "\n".join(f"let line{index} = i(vline{index})\nprint line{index}" for index in range(CHANNELS))
     name = f"lines_code{code}"
@@ -344,30 +366,32 @@ def lines_at_supplies(corner, code, supplies):
     log = operating_point(corner, name, levels, channels(), f"{control}\nwrnodev {exact.name}",
                           options=f".include {ramped_state(corner, name, levels, channels())}")
     solved_lines = {corner.vdd: measure.printed_values(log, [f"line{index}" for index in range(CHANNELS)])}
-    start = as_nodeset(corner, exact)
+    # Close the filter bypass for the moves, which settles the lines within the run and leaves their DC values
+    start = as_nodeset(corner, exact, free=("BYP",))
+    moving = levels | {"BYP": 1}
+    movement = 0.0
     for supply in supplies:
         if supply in solved_lines:
             continue
-        moved = corner.folder / f"{name}_{supply * 1000:.0f}mv_moved.ic"
-        text = frozen(corner, levels).replace(SUPPLY_LINE, f"VSUPA VDDA 0 pwl(0 {corner.vdd} {EDGE_AT} {corner.vdd} "
+        end = EDGE_AT + SUPPLY_MOVE + SUPPLY_RUN
+        reads = "\n".join(f"meas tran late{index} find i(vline{index}) at={end}\n"
+                          f"meas tran early{index} find i(vline{index}) at={end - SUPPLY_CHECK}"
+                          for index in range(CHANNELS))
+        text = frozen(corner, moving).replace(SUPPLY_LINE, f"VSUPA VDDA 0 pwl(0 {corner.vdd} {EDGE_AT} {corner.vdd} "
                                                             f"{EDGE_AT + SUPPLY_MOVE} {supply})")
-        solved(corner, f"{name}_{supply * 1000:.0f}mv_move", f"""{preamble(corner, f"pulsebias VDDA moved to {supply} V")}
+        log = solved(corner, f"{name}_{supply * 1000:.0f}mv_move", f"""{preamble(corner, f"pulsebias VDDA moved to {supply} V")}
 {text}
 {channels()}
 {resistor_pad()}
 .include {start}
 .control
-save v(zq)
-tran 1n {EDGE_RUN} 0 {MAX_STEP}
-wrnodev {moved.name}
+save {" ".join(f"i(vline{index})" for index in range(CHANNELS))}
+tran 1n {end} 0 {MAX_STEP}
+{reads}
 .endc
 """)
-        log = operating_point(corner, f"{name}_{supply * 1000:.0f}mv", levels, channels(), control, supply=supply,
-                              options=f".include {as_nodeset(corner, moved)}")
-        solved_lines[supply] = measure.printed_values(log, [f"line{index}" for index in range(CHANNELS)])
-    return [[solved_lines[supply][f"line{index}"] for index in range(CHANNELS)] for supply in supplies]
-
-
-def settled_lines(corner, code, supply=None):
-    """Line currents in the state after DONE at one supply."""
-    return lines_at_supplies(corner, code, [corner.vdd if supply is None else supply])[0]
+        found = measure.printed_values(log, [f"{kind}{index}" for kind in ("late", "early") for index in range(CHANNELS)])
+        solved_lines[supply] = {f"line{index}": found[f"late{index}"] for index in range(CHANNELS)}
+        movement = max([movement] + [abs(found[f"late{index}"] - found[f"early{index}"]) / abs(found[f"late{index}"])
+                                     for index in range(CHANNELS)])
+    return [[solved_lines[supply][f"line{index}"] for index in range(CHANNELS)] for supply in supplies], movement

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Supply bench: line currents from 2.25 to 2.75 V with the code frozen, from operating points."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -14,8 +15,13 @@ SUPPLIES = (2.25, 2.375, 2.5, 2.625, 2.75)
 
 def main():
     corner = decks.Corner()
+
+    # Run the HBTs isothermal, because their self-heating stalls the operating point at -40 C
+    corner.isothermal = os.environ.get("SUPPLY_SELF_HEATING") != "1"
+    print(f"HBT self-heating {'off' if corner.isothermal else 'on'}", flush=True)
     for code in CODES:
-        table = decks.lines_at_supplies(corner, code, SUPPLIES)
+        table, movement = decks.lines_at_supplies(corner, code, SUPPLIES)
+        print(f"settle_pct = {movement * 100:.5f}")
         middle = SUPPLIES.index(2.5)
         for index in range(decks.CHANNELS):
             wave = [row[index] for row in table]

@@ -69,8 +69,9 @@ last column, at the typical corner unless stated.
    * - 9
      - A common-centroid mirror of 64-unit outputs extracts as more than 1,000 MOS devices and slows the cal bench.
      - minor
-     - Each channel output is drawn as four multi-finger devices, so the core holds 78 MOS devices.
-     - cal bench run time; the core layout is not drawn yet (pending)
+     - Each channel output is drawn as four multi-finger devices, and ``make layout`` joins the extracted fingers
+       back into the schematic's 84 devices before simulation.
+     - every bench of the circuit, which simulates the joined extraction
    * - 10
      - With R_a in the load, a capacitor C_F across R_F cancels C_X only for R_a = 0, so Z_in turns inductive near
        100 MHz and a larger C_X fails the r_in row.
@@ -89,6 +90,149 @@ last column, at the typical corner unless stated.
      - The r_in row is judged on the schematic core, while the specification binds it on the extracted core, where
        unshared source metal in the mirror could move R_in by several percent.
      - serious
-     - Not fixed yet, because the core is not drawn. The row stands on the pending list until the cal bench runs with
-       the extracted core at all four corners.
-     - pending list (``r_in_extracted``)
+     - The core is drawn with Kelvin sources for the references on a TopMetal mesh (finding R4 below), and every
+       bench of the circuit simulates its extraction.
+     - cal bench at all four corners on the extracted core (``r_in_ohm``)
+
+Review of the first cut's netlists and CI run
+---------------------------------------------
+
+A review of the first cut's netlists and of its CI run found six cases (R1 to R6). Each is fixed at its cause, with
+no limit eased. Figures come from the runs named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At fast_cold, with VDDA and VDDD ramped in 2 us and the controls as reset leaves them, VCAS peaked at 2.39 V
+       and the channel input device's collector reached 1.88 V while it conducted 0.7 mA (the kit's vce_max is
+       1.6 V). The replica's cascode reached 1.88 V as well, because the VCASR buffer was switched off by REN
+       during the ramp.
+     - serious
+     - The VCASR buffer stays on in reset and after DONE (the REN foot switches XME and XMLE and the pull-downs XPRF
+       and XMF are removed), which took the replica's V_CB from 1.91 to 1.36 V. The channel's 1.88 V came from VCAS
+       overshooting to 2.35 V about 1 us after the ramp, because XPO's gate was held low through the Miller capacitor
+       and a 2 uA tail pulled it back too slowly. The tail XNT is now 6 uA and the hold capacitor XCL 85 um square
+       (about 11 pF). Holding XPO off until NB was up let a CTAT device reach 2.34 V and was dropped.
+     - ramp bench at every corner, 2 us and 50 us ramps into the calibration, rows ``ramp_vce`` (1.6 V) and
+       ``ramp_vcb`` (5.1 V). @R1RUN@
+   * - R2
+     - The channels follow the replica through XMR, XMQ, the two DAC arrays and XMQO. Over 30 samples at typ the
+       line current at each sample's exact crossing spread by 0.99 % sigma, common to a chip's eight channels, and
+       no bench printed a sample's R_in.
+     - serious
+     - XMR and XMQ are each four 30u/1u units, two in series and two in parallel, drawn interleaved in the middle
+       column of the mirror array, where both references, XMQO and every channel's outputs share one centroid. The
+       match bench prints every channel's R_in at each sample's own code, from an S-parameter run that gave the
+       same figure as the .ac run (15.24879 Ohm both, typ sample 2).
+     - match bench, every sample at every corner: ``r_in_ohm`` under the own rows ``sample_r_in`` (13.5 to
+       16.5 Ohm) and ``sample_r_in_5pct`` (stretch). @R2RUN@
+   * - R3
+     - Over 30 samples at typ the codes ran 11 to 24, and at slow_cold and slow_hot some samples ended at code 31,
+       where ERR rejects a working part. The PTAT loop amplifier's offset dominates the spread.
+     - serious
+     - The PTAT loop amplifier's pair XMA, XMB is 30u/6u ng=6 and its mirror XNA, XNB 6u/12u, nine times their
+       first area. The range is not re-centred: the nominal codes run 9 to 25 over the corners, and centring them
+       would move the DAC's fixed part from 47 to 48.5 units, a change of range that needs its own review first.
+     - match bench, ``samples_code`` at four corners. @R3RUN@
+   * - R4
+     - The outputs have no source degeneration, so 1 mV of VDDA drop between XMR's source and a channel's sources
+       moves that line by about 1 %, and the extraction carries no resistance.
+     - serious
+     - VDDA is a TopMetal1 and TopMetal2 mesh over the mirror array, and the VDDA-side units of XMR and XMQ reach it
+       through their own via stacks at the array's centre. From the kit's sheet and via resistances the layout
+       script puts the worst output 36 uV below XMR's sources (0.036 % of its line) and every channel's average
+       within 0.012 %.
+     - ``make layout`` prints each output's source-path resistance and the line-current error it implies. @R4RUN@
+   * - R5
+     - settled_lines replaced a line still moving after its transient by an operating point, and frozen_transient
+       retried from a supply ramp with only a note, so a ringing line printed clean figures.
+     - serious
+     - The settling transients, their retries from a supply ramp and the operating-point fallback are gone. Every
+       figure comes from an exact operating point with self-heating on, started from the node voltages of a supply
+       ramp or of a short transient that switches a code or the test step, as the sequencer does. A run that
+       converges only as a transient operating point fails its bench. The supply bench runs its HBTs isothermal,
+       because their self-heating stalls its operating points at -40 C, and its figure is compared with a run with
+       self-heating on at typ.
+     - @R5RUN@
+   * - R6
+     - decks.run stopped an ngspice run after a fixed number of minutes, and the fast_cold cal transient ran past its
+       12 minutes on a loaded machine.
+     - serious
+     - Every ngspice run is bounded by its time steps or iterations. The benches hold no clock, and signoff's
+       ``minutes`` per bench is the only limit, set at about three times the CPU time of a run.
+     - @R6RUN@
+
+Review of the changed plan
+--------------------------
+
+The changes above were reviewed before they were designed, from the specification and the changed plan alone
+(reduced decks on the changed netlists, MOS mismatch over 40 seeds, hand calculation from the kit's parameters).
+The review did not run the whole circuit, extraction, HBT or passive mismatch, or the comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Case worked
+     - Severity
+     - Outcome
+     - Covered by
+   * - C1
+     - VCASR buffer always on: over 2 us and 50 us ramps the replica cascode's V_CE falls from 1.96 V to 0.92 V,
+       and the replica input device reaches 1.43 V at fast_cold with almost no current (0.17 V margin).
+     - sound
+     - Kept. A whole-circuit ramp row checks every npn13G2.
+     - ramp bench, ``ramp_vce``
+   * - C2
+     - The channel's 1.88 V at 0.7 mA is not touched by change 1, because XPO's tail and pull-down still take
+       their bias from NB. A reduced deck with ideal bias did not reproduce it.
+     - serious
+     - @C2OUT@
+     - ramp bench, ``ramp_vce``
+   * - C3
+     - The always-on buffer adds 7 uA (17.5 uW at typ).
+     - sound
+     - Kept.
+     - cal bench, ``power_mw``
+   * - C4
+     - Loop amplifier at 180 um2 a side: I_P sigma falls from 6.3 % to 2.1 % at typ (1.6 % at slow_hot); slow_hot's
+       code 25 moves about 2.5 codes.
+     - minor
+     - @C4OUT@
+     - match bench, ``samples_code``
+   * - C5
+     - With the larger amplifier the PTAT loop's phase margin falls from 81 to 83 degrees to 51 to 61, and its gain
+       margin to 7.6 to 10 dB.
+     - minor
+     - @C5OUT@
+     - loops bench, ``pm_deg_ptat``
+   * - C6
+     - The PTAT start-up overshoot grows to +36 % on a 10 us ramp and +183 % on a 2 us ramp.
+     - minor
+     - @C6OUT@
+     - startup bench; ramp bench
+   * - C7
+     - DAC legs at 2u/10u give no gain in the line-to-replica ratio (1.16 % to 1.15 % sigma) and slow a code step's
+       settling from 9 to 116 ns.
+     - sound, no gain
+     - @C7OUT@
+     - cal bench, ``code_error_lsb``
+   * - C8
+     - With XMR and XMQ at 30u/1u, three sigma of R_in is about 4.4 %, plus up to 0.8 % of quantization, against the
+       5 % stretch. Four 30u/1u units each, two in series and two in parallel, give 0.64 % sigma.
+     - serious (stretch row)
+     - @C8OUT@
+     - match bench, ``sample_r_in_5pct``
+   * - C9
+     - A 20 um TopMetal1 bus would drop 0.46 mV on average across the array. XMQO is outside the centroid.
+     - minor
+     - @C9OUT@
+     - ``make layout`` source-path report

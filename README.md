@@ -78,8 +78,25 @@ passives) and any temperature. `make drift` freezes the 27 C code and sweeps -40
 prints the comparator's decisions, offset and noise estimate at every corner. `make startup`,
 `make supply`, `make match` and `make loops` run one bench at the corner given by `CORNER` (typ, slow_cold, slow_hot or
 fast_cold). `make tables` writes the gm/ID tables of the sg13_hv devices and the current-density table of npn13G2 into
-`build/tables` from the sweeps in `sizing/`. `make layout`, `make model` and `make datasheet` stop with a message,
-because those parts are not built yet.
+`build/tables` from the sweeps in `sizing/`. `make layout` draws the core, extracts it and joins its fingers for the
+benches (see below). `make crossings` runs the cal bench at four crossing corners and `make comparator-mismatch` the
+comparator over 30 mismatch samples, two records kept outside CI. `make model` and `make datasheet` stop with a
+message, because those parts are not built yet.
+
+## Layout of the core
+
+![core](doc/core.png)
+
+The core (`cells/core.spice`) is drawn by `layout/core.py` on the kit's PCells and measures 454.0 x 323.3 um
+(1.468e5 um2), as printed by `make layout`. It holds the PTAT pair in common-centroid (the 4 single emitters at the
+centre of the 32, with dummies round the array), R_ptat as one strip, the mirror array of four tiers in which both
+references, the replica output and every channel's four outputs share one centroid, and the test pair's sources and
+sinks interleaved. VDDA is a TopMetal1 and TopMetal2 mesh over the array, and the references reach it through their
+own via stacks at the centre, so the source metal stays out of the line currents (the script prints each output's
+drop below the references). Magic extracts capacitance only, and `layout/merge_fingers.py` joins the extracted
+fingers into the schematic's devices, so every bench in `signoff/pulsebias.toml` simulates the extracted core.
+`signoff/core.toml` signs the drawn core off on its own: DRC, LVS, extraction, the start-up row at the four corners
+and a planted layout fault (a Metal1 strap that shorts R_ptat, which LVS must catch).
 
 ## Ports
 
@@ -112,13 +129,17 @@ because those parts are not built yet.
 | tool | use |
 |---|---|
 | ngspice 45 with XSPICE d_cosim | every bench |
+| KLayout with its Python module, and the kit's PCells | draws the core |
+| Magic and Netgen (through `signoff`) | extraction and LVS of the core |
+| GNU time (`/usr/bin/time`) | CPU time of each ngspice run in CI |
 | Verilator (through `ngspice vlnggen`) | builds rtl/cal_seq.sv for d_cosim |
 | Python 3 with pytest | command benches, measurement tests, sizing tables |
 | IHP SG13G2 kit (ngspice models, sg13g2_stdcell) | devices and the logic drivers |
 | `signoff` | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list |
 
-`.ci/run` installs what CI needs (Debian's make, g++ and python3-venv, and pytest from PyPI into `build/venv`) and
-calls `make test`.
+`.ci/run` installs what CI needs (Debian's make, g++, python3-venv and time, and pytest from PyPI into `build/venv`),
+checks for the tools above, and calls `make test`. It logs the CPU time of every ngspice run through `.ci/ngspice`
+and prints the table at the end.
 
 ## Layout of the repository
 
@@ -128,6 +149,8 @@ calls `make test`.
 | rtl/ | the sequencer, `cal_seq.sv` |
 | benches/ | ngspice decks and command benches, named after their rows, and the measurement code they share |
 | sizing/ | the device sweeps and the script that turns them into sizing tables |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the core's drawing script and the finger-joining step |
+| records/ | configurations of the records kept outside CI (crossing corners, comparator mismatch) |
+| signoff/ | the sign-off configurations of the circuit and of the drawn core, their locked limits and the pending list |
 | tests/ | short tests of the measurement code; `tests/faults` holds the planted-fault patches |
 | doc/ | the design review table and a note for each design failure met |
