@@ -24,39 +24,7 @@ PROBES = ["v(done)", "v(err)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "
 
 
 def transient(corner):
-    cosim = decks.ROOT / "build/cosim/cal_seq.so"
-    if not cosim.exists():
-        raise MeasureError(f"{cosim} is missing: run make cosim")
-    lines = f"""{decks.preamble(corner, "pulsebias calibration transient")}
-.model cal_seq_logic d_cosim simulation="{cosim}"
-
-* supplies ramp over 10 us
-VSUPA VDDA 0 pwl(0 0 {RAMP_END} {{vdd}})
-VGND VSS 0 0
-VSUPD VDDD 0 pwl(0 0 {RAMP_END} {{vddd}})
-
-* clock and reset through 50 Ohm
-VCLKGEN CLKGEN 0 pulse(0 {{vddd}} {CLOCK_START} 1n 1n 49n 100n)
-RCLK CLKGEN CLK 50
-VRSTGEN RSTGEN 0 pwl(0 0 {RAMP_END} 0 {RAMP_END + 1e-9} {{vddd}})
-RRST RSTGEN RST_N 50
-
-XDUT VDDA VSS VDDD CLK RST_N ZQ {decks.LINE_PORTS} VCAS DONE ERR CODE4 CODE3 CODE2 CODE1 CODE0 pulsebias
-
-* read-back pads
-CDONE DONE 0 1p
-CERR ERR 0 1p
-CCODE4 CODE4 0 1p
-CCODE3 CODE3 0 1p
-CCODE2 CODE2 0 1p
-CCODE1 CODE1 0 1p
-CCODE0 CODE0 0 1p
-
-{decks.channels()}
-{decks.resistor_pad()}
-* KLU is a quarter faster here, and this deck runs no .noise
-.options klu
-
+    lines = f"""{decks.calibration_top(corner, "pulsebias calibration transient", RAMP_END, CLOCK_START)}
 .control
 save {' '.join(PROBES)}
 tran 20n {STOP} uic

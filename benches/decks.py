@@ -100,6 +100,44 @@ def channels(source_ac=0, ports=False):
     return "\n".join(lines) + "\n"
 
 
+def calibration_top(corner, title, ramp, clock_start):
+    """The whole IP with its sequencer in d_cosim, supplies ramped over ramp, reset released at its end, the clock
+    started at clock_start, the eight channels and the external resistor."""
+    cosim = ROOT / "build/cosim/cal_seq.so"
+    if not cosim.exists():
+        raise MeasureError(f"{cosim} is missing: run make cosim")
+    return f"""{preamble(corner, title)}
+.model cal_seq_logic d_cosim simulation="{cosim}"
+
+* supplies
+VSUPA VDDA 0 pwl(0 0 {ramp} {{vdd}})
+VGND VSS 0 0
+VSUPD VDDD 0 pwl(0 0 {ramp} {{vddd}})
+
+* clock and reset through 50 Ohm
+VCLKGEN CLKGEN 0 pulse(0 {{vddd}} {clock_start} 1n 1n 49n 100n)
+RCLK CLKGEN CLK 50
+VRSTGEN RSTGEN 0 pwl(0 0 {ramp} 0 {ramp + 1e-9} {{vddd}})
+RRST RSTGEN RST_N 50
+
+XDUT VDDA VSS VDDD CLK RST_N ZQ {LINE_PORTS} VCAS DONE ERR CODE4 CODE3 CODE2 CODE1 CODE0 pulsebias
+
+* read-back pads
+CDONE DONE 0 1p
+CERR ERR 0 1p
+CCODE4 CODE4 0 1p
+CCODE3 CODE3 0 1p
+CCODE2 CODE2 0 1p
+CCODE1 CODE1 0 1p
+CCODE0 CODE0 0 1p
+
+{channels()}
+{resistor_pad()}
+* KLU is a quarter faster here, and these decks run no .noise
+.options klu
+"""
+
+
 def resistor_pad():
     """The external 240 Ohm 0.1 % resistor returned to 1 V, with pad and board capacitance."""
     return "* external resistor\nRZQ ZQ ZQFAR 240\nVZQFAR ZQFAR 0 1.0\nCPAD ZQ 0 2p\n"

@@ -168,9 +168,19 @@ def crossing(evaluate, lowest=0, highest=31):
         else:
             high = middle
     if low == lowest and value(lowest) <= 0:
-        below, above, kept = lowest, lowest + 1, lowest - 1
+        high = lowest
     elif high == highest and value(highest) > 0:
+        low = highest
+    return closed(value, seen, low, high, lowest, highest)
+
+
+def closed(value, seen, low, high, lowest, highest):
+    """The fractional crossing between the highest code above zero (low) and the lowest one below (high), each an
+    end of the range less or more one where the crossing lies outside it, with the kept code and the values seen."""
+    if low == highest:
         below, above, kept = highest - 1, highest, highest
+    elif high == lowest:
+        below, above, kept = lowest, lowest + 1, lowest - 1
     else:
         below, above, kept = low, high, low
     slope = value(above) - value(below)
@@ -221,16 +231,7 @@ def crossing_from(evaluate, guess, slope, lowest=0, highest=31, limit=32):
         if not candidates:
             raise MeasureError(f"the search ran out of codes: {dict(sorted(seen.items()))}")
         code = min(candidates, key=lambda trial: abs(trial - estimate))
-    if low == highest:
-        below_code, above_code, kept = highest - 1, highest, highest
-    elif high == lowest:
-        below_code, above_code, kept = lowest, lowest + 1, lowest - 1
-    else:
-        below_code, above_code, kept = low, high, low
-    slope_found = value(above_code) - value(below_code)
-    if slope_found >= 0:
-        raise MeasureError(f"the step difference does not fall from code {below_code} to {above_code}")
-    return below_code + value(below_code) / -slope_found, kept, dict(sorted(seen.items()))
+    return closed(value, seen, low, high, lowest, highest)
 
 
 def agree(first, second, tolerance):

@@ -17,41 +17,12 @@ AFTER_DONE = 0.5e-6
 
 
 def deck(corner, ramp):
-    """The calibration deck with the given ramp, reset held until the ramp ends."""
-    cosim = decks.ROOT / "build/cosim/cal_seq.so"
-    if not cosim.exists():
-        raise MeasureError(f"{cosim} is missing: run make cosim")
-    return f"""{decks.preamble(corner, f"pulsebias supply ramp of {ramp * 1e6:g} us into the calibration")}
-.model cal_seq_logic d_cosim simulation="{cosim}"
+    """The calibration deck with the given ramp, reset held until the ramp ends.
 
-* supplies
-VSUPA VDDA 0 pwl(0 0 {ramp} {{vdd}})
-VGND VSS 0 0
-VSUPD VDDD 0 pwl(0 0 {ramp} {{vddd}})
-
-* clock and reset through 50 Ohm
-* The clock starts 50 ns before reset is released. Before that its edges would reach only the
-* sequencer's bridge, held by reset, and would cost time steps through the whole ramp.
-VCLKGEN CLKGEN 0 pulse(0 {{vddd}} {ramp - 50e-9} 1n 1n 49n 100n)
-RCLK CLKGEN CLK 50
-VRSTGEN RSTGEN 0 pwl(0 0 {ramp} 0 {ramp + 1e-9} {{vddd}})
-RRST RSTGEN RST_N 50
-
-XDUT VDDA VSS VDDD CLK RST_N ZQ {decks.LINE_PORTS} VCAS DONE ERR CODE4 CODE3 CODE2 CODE1 CODE0 pulsebias
-
-* read-back pads
-CDONE DONE 0 1p
-CERR ERR 0 1p
-CCODE4 CODE4 0 1p
-CCODE3 CODE3 0 1p
-CCODE2 CODE2 0 1p
-CCODE1 CODE1 0 1p
-CCODE0 CODE0 0 1p
-
-{decks.channels()}
-{decks.resistor_pad()}
-.options klu
-"""
+    The clock starts 50 ns before reset is released. Before that its edges would reach only the sequencer's bridge,
+    held by reset, and would cost time steps through the whole ramp."""
+    return decks.calibration_top(corner, f"pulsebias supply ramp of {ramp * 1e6:g} us into the calibration", ramp,
+                                 ramp - 50e-9)
 
 
 def control(corner, ramp, found):
