@@ -52,25 +52,34 @@ class Corner:
         self.isothermal = False
 
 
-def isothermal_netlist(corner):
-    """A copy of the bench's cells with every npn13G2 instance at selft=0, which removes its thermal node."""
+def isothermal_netlist(corner, whole=True):
+    """A copy of the bench's cells with npn13G2 instances at selft=0, which removes their thermal node: every
+    instance, or with whole false only those of the core, the PTAT pair.
+
+    The PTAT pair's self-heating at 10 uA or less a device is a few millikelvin, but its thermal node stalled the
+    operating point of the whole circuit at some mismatch samples and at -40 C."""
     source = Path(corner.netlist)
     lines = source.read_text().split("\n")
-    changed = 0
+    changed, inside = 0, whole
     for number, line in enumerate(lines):
-        if THERMAL_DEVICE.match(line):
+        words = line.split()
+        if not whole and words[:1] == [".subckt"]:
+            inside = len(words) > 1 and words[1].lower() == "core"
+        if inside and THERMAL_DEVICE.match(line):
             lines[number] = re.sub(r"\bnpn13g2\b", "npn13G2 selft=0", line, count=1, flags=re.IGNORECASE)
             changed += 1
     if not changed:
         raise MeasureError(f"{source} holds no npn13G2 instance to run isothermal")
-    target = corner.folder / "cells_isothermal.spice"
+    target = corner.folder / ("cells_isothermal.spice" if whole else "cells_pair_isothermal.spice")
     target.write_text("\n".join(lines))
     return target
 
 
-def preamble(corner, title):
-    """Title, models, the bench's cells and the top level."""
-    netlist = isothermal_netlist(corner) if corner.isothermal else corner.netlist
+def preamble(corner, title, isothermal=False):
+    """Title, models, the bench's cells and the top level.
+
+    The PTAT pair always runs isothermal, and with isothermal (or the corner's own flag) every npn13G2 does."""
+    netlist = isothermal_netlist(corner, whole=corner.isothermal or isothermal)
     return "\n".join([
         f"* {title}",
         f".include {corner.header}",
@@ -229,7 +238,7 @@ def ramped_state(corner, name, levels, loads, temperature=None, supply=None):
             level = corner.vddd if levels[control] else 0
             text = text.replace(f"VC{control} {control} 0 {level}\n", f"VC{control} {control} 0 pwl(0 0 {RAMP} {corner.vddd})\n")
     state = corner.folder / f"{name}_ramped.ic"
-    solved(corner, f"{name}_ramp", f"""{preamble(corner, f"pulsebias supply ramp into {name}")}
+    solved(corner, f"{name}_ramp", f"""{preamble(corner, f"pulsebias supply ramp into {name}", isothermal=True)}
 {text}
 {loads}
 {resistor_pad()}

@@ -40,7 +40,8 @@ def settled_state(corner, stem, body):
     """Node voltages of the deck's circuit after a supply ramp, as .nodeset lines.
 
     An operating point solved from scratch can land the PTAT loop in a wrong state at -40 C, so the .op of the
-    loop deck starts from the state that a ramp reaches."""
+    loop deck starts from the state that a ramp reaches. The ramp runs isothermal, because it only gives the start
+    and the HBTs' thermal nodes stalled it at slow_hot."""
     circuit = body.split(".control", 1)[0]
     ramped, count = re.subn(r"(?mi)^VDDA VDDA 0 \{vdd\}$", f"VDDA VDDA 0 pwl(0 0 {RAMP} {{vdd}})", circuit)
     if count != 1:
@@ -48,7 +49,7 @@ def settled_state(corner, stem, body):
     name = f"{stem}_ramp"
     text = f"""* {stem} after a supply ramp
 .include {corner.header}
-.include {corner.netlist}
+.include {decks.isothermal_netlist(corner)}
 {ramped}
 .control
 tran 20n {RAMP_STOP} uic
@@ -78,7 +79,7 @@ def main():
         if name in SETTLED:
             state = settled_state(corner, Path(name).stem, body)
             body = body.replace(".control", f".include {state}\n\n.control", 1)
-        text = f"* {name} with the bench's cells\n.include {corner.header}\n.include {corner.netlist}\n{body}"
+        text = f"* {name} with the bench's cells\n.include {corner.header}\n.include {decks.isothermal_netlist(corner, whole=False)}\n{body}"
         log = decks.run(corner, Path(name).stem, text)
         if re.search(r"(?mi)^error:", log):
             raise MeasureError(f"{name} reported an error; see {corner.folder}")
