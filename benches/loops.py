@@ -40,8 +40,9 @@ def settled_state(corner, stem, body):
     """Node voltages of the deck's circuit after a supply ramp, as .nodeset lines.
 
     An operating point solved from scratch can land the PTAT loop in a wrong state at -40 C, so the .op of the
-    loop deck starts from the state that a ramp reaches. The ramp runs isothermal, because it only gives the start
-    and the HBTs' thermal nodes stalled it at slow_hot."""
+    loop deck starts from the state that a ramp reaches. The ramp runs isothermal, because it only gives the start,
+    and from an operating point at zero supply: started with uic it stopped at 0.2 ns at slow_hot on the extracted
+    core."""
     circuit = body.split(".control", 1)[0]
     ramped, count = re.subn(r"(?mi)^VDDA VDDA 0 \{vdd\}$", f"VDDA VDDA 0 pwl(0 0 {RAMP} {{vdd}})", circuit)
     if count != 1:
@@ -52,7 +53,7 @@ def settled_state(corner, stem, body):
 .include {decks.isothermal_netlist(corner)}
 {ramped}
 .control
-tran 20n {RAMP_STOP} uic
+tran 20n {RAMP_STOP}
 wrnodev {name}.ic
 .endc
 """
