@@ -121,7 +121,7 @@ no limit eased. Figures come from the runs named in the last column.
        and a 2 uA tail pulled it back too slowly. The tail XNT is now 6 uA and the hold capacitor XCL 85 um square
        (about 11 pF). Holding XPO off until NB was up let a CTAT device reach 2.34 V and was dropped.
      - ramp bench at every corner, 2 us and 50 us ramps into the calibration, rows ``ramp_vce`` (1.6 V) and
-       ``ramp_vcb`` (5.1 V). @R1RUN@
+       ``ramp_vcb`` (5.1 V). In the CI run of commit 901cad1 the largest V_CE over both ramps is 1.581 V and the largest V_CB 1.083 V.
    * - R2
      - The channels follow the replica through XMR, XMQ, the two DAC arrays and XMQO. Over 30 samples at typ the
        line current at each sample's exact crossing spread by 0.99 % sigma, common to a chip's eight channels, and
@@ -132,7 +132,7 @@ no limit eased. Figures come from the runs named in the last column.
        match bench prints every channel's R_in at each sample's own code, from an S-parameter run that gave the
        same figure as the .ac run (15.24879 Ohm both, typ sample 2).
      - match bench, every sample at every corner: ``r_in_ohm`` under the own rows ``sample_r_in`` (13.5 to
-       16.5 Ohm) and ``sample_r_in_5pct`` (stretch). @R2RUN@
+       16.5 Ohm) and ``sample_r_in_5pct`` (stretch). In the CI run of commit 901cad1 every sample's R_in lies within 14.56 to 15.59 (6 samples printed none) Ohm over the 120 samples, and the line current at each sample's exact crossing spreads by 0.77 to 0.94 % sigma.
    * - R3
      - Over 30 samples at typ the codes ran 11 to 24, and at slow_cold and slow_hot some samples ended at code 31,
        where ERR rejects a working part. The PTAT loop amplifier's offset dominates the spread.
@@ -140,7 +140,7 @@ no limit eased. Figures come from the runs named in the last column.
      - The PTAT loop amplifier's pair XMA, XMB is 30u/6u ng=6 and its mirror XNA, XNB 6u/12u, nine times their
        first area. The range is not re-centred: the nominal codes run 9 to 25 over the corners, and centring them
        would move the DAC's fixed part from 47 to 48.5 units, a change of range that needs its own review first.
-     - match bench, ``samples_code`` at four corners. @R3RUN@
+     - match bench, ``samples_code`` at four corners. In the CI run of commit 901cad1 the codes of the 30 samples run 12 to 21 at typ, 18 to 29 at slow_cold, 21 to 31 at slow_hot and 5 to 14 at fast_cold. One slow_hot sample ends at code 31, so the stretch row is missed there, and the range stays uncentred (pending).
    * - R4
      - The outputs have no source degeneration, so 1 mV of VDDA drop between XMR's source and a channel's sources
        moves that line by about 1 %, and the extraction carries no resistance.
@@ -149,7 +149,7 @@ no limit eased. Figures come from the runs named in the last column.
        through their own via stacks at the array's centre. From the kit's sheet and via resistances the layout
        script puts the worst output 36 uV below XMR's sources (0.036 % of its line) and every channel's average
        within 0.012 %.
-     - ``make layout`` prints each output's source-path resistance and the line-current error it implies. @R4RUN@
+     - ``make layout`` prints each output's source-path resistance and the line-current error it implies. Every bench simulates the extracted core; in the CI run of commit 901cad1 r_in is 14.91 to 15.13 Ohm over the four corners.
    * - R5
      - settled_lines replaced a line still moving after its transient by an operating point, and frozen_transient
        retried from a supply ramp with only a note, so a ringing line printed clean figures.
@@ -160,14 +160,14 @@ no limit eased. Figures come from the runs named in the last column.
        converges only as a transient operating point fails its bench. The supply bench runs its HBTs isothermal,
        because their self-heating stalls its operating points at -40 C, and its figure is compared with a run with
        self-heating on at typ.
-     - @R5RUN@
+     - supply bench (``settle_pct`` under the own row ``supply_settle``, 0.05 %), match, cal and drift benches in the CI run of commit 901cad1; the note on bench equivalence gives the checks.
    * - R6
      - decks.run stopped an ngspice run after a fixed number of minutes, and the fast_cold cal transient ran past its
        12 minutes on a loaded machine.
      - serious
      - Every ngspice run is bounded by its time steps or iterations. The benches hold no clock, and signoff's
        ``minutes`` per bench is the only limit, set at about three times the CPU time of a run.
-     - @R6RUN@
+     - the CI run of commit 901cad1, with the benches' minutes at cal 15, ramp 20, supply 20, match 12 and drift 8.
 
 Review of the changed plan
 --------------------------
@@ -195,7 +195,7 @@ The review did not run the whole circuit, extraction, HBT or passive mismatch, o
      - The channel's 1.88 V at 0.7 mA is not touched by change 1, because XPO's tail and pull-down still take
        their bias from NB. A reduced deck with ideal bias did not reproduce it.
      - serious
-     - @C2OUT@
+     - Confirmed on the whole circuit (1.8845 V on the input device of channel 0 at fast_cold) and fixed as R1.
      - ramp bench, ``ramp_vce``
    * - C3
      - The always-on buffer adds 7 uA (17.5 uW at typ).
@@ -206,33 +206,33 @@ The review did not run the whole circuit, extraction, HBT or passive mismatch, o
      - Loop amplifier at 180 um2 a side: I_P sigma falls from 6.3 % to 2.1 % at typ (1.6 % at slow_hot); slow_hot's
        code 25 moves about 2.5 codes.
      - minor
-     - @C4OUT@
+     - Kept. The full mismatch run gives the spread (R3).
      - match bench, ``samples_code``
    * - C5
      - With the larger amplifier the PTAT loop's phase margin falls from 81 to 83 degrees to 51 to 61, and its gain
        margin to 7.6 to 10 dB.
      - minor
-     - @C5OUT@
+     - Kept at XCC 30 um square. The whole-circuit loops bench gives the PTAT loop 72.3 to 76.6 degrees over the four corners.
      - loops bench, ``pm_deg_ptat``
    * - C6
      - The PTAT start-up overshoot grows to +36 % on a 10 us ramp and +183 % on a 2 us ramp.
      - minor
-     - @C6OUT@
+     - Kept. The start-up row settles within the ramp at every corner, and the ramp bench holds every npn13G2 within its limits.
      - startup bench; ramp bench
    * - C7
      - DAC legs at 2u/10u give no gain in the line-to-replica ratio (1.16 % to 1.15 % sigma) and slow a code step's
        settling from 9 to 116 ns.
      - sound, no gain
-     - @C7OUT@
+     - Tried at a trimmed width (1.92u/10u) and undone. At two crossing corners the lines were 1.07 % short of their final value 0.2 us after DONE (note on DAC leg settling).
      - cal bench, ``code_error_lsb``
    * - C8
      - With XMR and XMQ at 30u/1u, three sigma of R_in is about 4.4 %, plus up to 0.8 % of quantization, against the
        5 % stretch. Four 30u/1u units each, two in series and two in parallel, give 0.64 % sigma.
      - serious (stretch row)
-     - @C8OUT@
+     - Adopted and drawn. The calibration lands about 0.66 LSB higher at typ (code 17), common to lines and replica.
      - match bench, ``sample_r_in_5pct``
    * - C9
      - A 20 um TopMetal1 bus would drop 0.46 mV on average across the array. XMQO is outside the centroid.
      - minor
-     - @C9OUT@
+     - XMQO is split in two halves above and below the references in the middle column, so it shares the centroid, and VDDA is a TopMetal1 and TopMetal2 mesh (worst output drop 36 uV).
      - ``make layout`` source-path report

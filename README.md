@@ -30,39 +30,46 @@ channel lines carry sixteen times the replica's current.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, since the core is not drawn yet. All of them
-were printed by `signoff run signoff/pulsebias.toml` inside `.ci/run`, run in a clean clone of commit 5753882 on
-2026-12-22, except the comparator rows, which `make comparator` printed in the same run, and the typical match
-figures, which come from the same bench in the run of commit d0d7318. The four corners are those
-of the locked limits: typ (tt, 2.5 V, 27 C), slow_cold and slow_hot (ss, 2.25 V, -40 and 125 C, passives and HBTs
-wcs) and fast_cold (ff, 2.75 V, -40 C, bcs).
+Every figure below was printed by `signoff run signoff/pulsebias.toml` inside `.ci/run`, run in a clean clone of
+commit 901cad1 on 2026-12-22, except the comparator rows, which `make comparator` printed in the same run. Every
+bench simulates the drawn core from its extraction (capacitance only, fingers joined) and the other blocks from their
+schematics with estimated wire loads. The four corners are those of the locked limits: typ (tt, 2.5 V, 27 C),
+slow_cold and slow_hot (ss, 2.25 V, -40 and 125 C, passives and HBTs wcs) and fast_cold (ff, 2.75 V, -40 C, bcs).
 
 | figure | limit | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| R_in of every channel, \|Z_in\| at 100 MHz after calibration (Ohm) | 13.5 to 16.5 | 15.16 | 15.03 | 15.18 | 15.02 |
-| phase of Z_in at 100 MHz (deg) | | -0.46 | -0.65 | -0.59 | -0.38 |
-| code found by the search | | 16 | 23 | 25 | 9 |
-| code error against the frozen-code search of the replica (LSB) | at most 1, typ | 0 | 0 | 0 | 0 |
+| R_in of every channel, \|Z_in\| at 100 MHz after calibration (Ohm) | 13.5 to 16.5 | 15.07 to 15.13 | 15.07 to 15.13 | 15.00 to 15.06 | 14.91 to 14.97 |
+| phase of channel 0's Z_in at 100 MHz (deg) | | -0.31 | -0.49 | -0.45 | -0.21 |
+| code found by the search | | 17 | 24 | 27 | 10 |
+| code error against the frozen-code search of the replica (LSB) | at most 1, typ | 0 | | | |
 | DONE after the end of the 10 us ramp (us) | at most 10 | 8.454 | 8.455 | 8.455 | 8.454 |
-| steady power after DONE, channel lines excluded (mW) | at most 0.7, typ | 0.355 | 0.237 | 0.513 | 0.313 |
-| replica X with -20 / +20 uA test current, lowest over the search (V) | in its window | 1.476 / 1.353 | 1.638 / 1.531 | 1.250 / 1.098 | 1.621 / 1.514 |
-| PTAT core settling after the ramp (us) | at most 5 | 0 | 0 | 0 | 0 |
-| R_in change from -40 to 125 C, 27 C code frozen (%) | at most 8, typ | 2.63 | | | |
-| line current change from 2.25 to 2.75 V, code frozen (%) | at most 2 | 0.084 | 0.080 | 0.113 | 0.061 |
-| channel 0 against the mean of eight, sigma over 30 mismatch samples (%) | at most 1 | 0.176 | see below | see below | see below |
-| codes found over the 30 mismatch samples | 1 to 30 (stretch) | 11 to 24 | see below | see below | see below |
-| smallest phase margin of every loop (deg) | at least 45 | see below | see below | see below | see below |
+| steady power after DONE, channel lines excluded (mW) | at most 0.7, typ | 0.387 | 0.257 | 0.552 | 0.343 |
+| replica X with -20 / +20 uA test current, lowest over the search (V) | in its window | 1.476 / 1.353 | 1.637 / 1.531 | 1.250 / 1.097 | 1.621 / 1.513 |
+| PTAT core settling after the ramp (us) | at most 5 | 0.0 | 0.0 | 0.0 | 0.0 |
+| R_in change from -40 to 125 C, 27 C code frozen (%) | at most 8, typ | 2.44 | | | |
+| line current change from 2.25 to 2.75 V, codes 0, 16 and 31 frozen (%) | at most 2 | 0.120 to 0.253 | 0.161 to 0.325 | 0.322 to 0.634 | 0.063 to 0.134 |
+| largest line movement over the last 0.5 us of a supply move (%) | at most 0.05 (own row) | 0.0006 | 0.0008 to 0.0010 | 0.0022 to 0.0026 | 0.0000 to 0.0001 |
+| largest V_CE of any npn13G2 over 2 us and 50 us ramps (V) | at most 1.6 (own row) | 1.479 | 1.581 | 1.372 | 1.577 |
+| largest V_CB of any npn13G2 over 2 us and 50 us ramps (V) | at most 5.1 (own row) | 1.083 | 1.000 | 1.048 | 1.080 |
+| smallest phase margin of every loop (deg) | at least 45 | 72.3 | 72.5 | 74.8 | 62.4 |
+| channel 0 against the mean of eight, sigma over the typical mismatch samples (29 printed) (%) | at most 1 | 0.158 | | | |
+| codes found over 30 mismatch samples | 1 to 30 (stretch) | 12 to 21 | 18 to 29 | 21 to 31 | 5 to 14 |
+| R_in of every channel at each sample's own code (Ohm) | 13.5 to 16.5 (own row) | 14.78 to 15.46 | 14.70 to 15.44 | 14.71 to 15.46 | 14.56 to 15.59 |
+| line current at each sample's exact crossing, sigma over the samples (%) | | 0.84 | 0.90 | 0.77 | 0.94 |
 | comparator offset after auto-zero, three-sigma pair offsets (uV) | | 13.5 | 11.1 | 15.8 | 13.5 |
 | comparator input-referred noise, estimate from .noise plus kT/C (uV rms) | below 75 | 48.1 | 40.5 | 56.7 | 42.1 |
 
-The run of commit d0d7318 was stopped during the match bench, after all 30 typical samples, because a slow_cold
-sample lost an operating point; the line-current measurement was then made robust. Figures marked "see below" had not
-been printed when this README was written; `build/signoff/pulsebias/spec/table.md` of a CI run holds them.
+The drawn core (`signoff run signoff/core.toml` in the same run) passes DRC, LVS and extraction, settles within its
+start-up limit at the four corners on the extracted netlist, and LVS catches its planted fault. A PTAT core that
+reaches 99 % of its current before the ramp ends prints a settling time of 0. The note Crossing corners gives the cal bench
+with process, supply, temperature and passives pulled apart, and the note Comparator offset over mismatch samples
+gives the comparator's offset over 30 samples.
 
-A PTAT core that reaches 99 % of its current before the ramp ends prints a settling time of 0. The R_in stretch row
-(within 5 %) holds at every corner. The Python model, the logic bench, the reset test and the OpenROAD flow are not
-built yet, so their rows are open; `signoff/pending` lists them and every other open item with its reason, and CI
-prints it. The sign-off's verdict for this commit is therefore SIGNOFF OPEN, not PASS.
+Two rows stay open in that run because the match bench printed no figure at some samples: R_in is missing at 6 of 120 samples (four at slow_cold, where the S-parameter run's operating point did not converge, one at slow_hot and one at typ, whose runs stopped on a time step), and the typical channel-matching sigma comes from 29 of its 30 samples. Every sample that printed lies inside the 5 % stretch. One slow_hot sample ended at code 31, so the samples_code stretch is missed there. The run took about 44 minutes on 8 cores and 289 minutes of ngspice CPU, over the 30 minutes and 150 CPU minutes that CI aims at; the match bench took 204 of them.
+
+The Python model, the logic bench, the reset test and the OpenROAD flow are not built yet, so their rows are open.
+`signoff/pending` lists them and every other open item with its reason, and CI prints it. The sign-off's verdict is
+therefore SIGNOFF OPEN, not PASS.
 
 ## Getting started
 

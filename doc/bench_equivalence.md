@@ -33,6 +33,12 @@ movement of any line over the last 0.5 us of each such run as settle_pct, which 
 The line currents are set by the PMOS mirror, and the HBTs' heating reaches them only through the cascodes' output
 resistance.
 
+The core's PTAT pair runs isothermal in every bench (selft=0 on its 36 npn13G2), because its thermal nodes stalled
+the operating point of the S-parameter run at slow_cold and in 6 of 120 mismatch samples of the CI run of commit
+f6ab99e. Each pair device carries 10 uA or less. Against the same samples with the pair's self-heating on, the
+crossing moves by 0.04 codes and R_in by 0.06 % (table below). Every supply ramp that only gives a start runs
+isothermal throughout, because its figures are never read.
+
 The step difference at a code is the replica's step less the resistor's, each taken as the difference of the two
 operating points. The search starts near the corner's nominal code and picks each next code from a line through the
 two codes nearest zero. It stops when two adjacent codes bracket zero and reports the same code and crossing as a
@@ -67,7 +73,9 @@ over 21 to 22 us. The frozen-code search for the best code runs at typical alone
 | replica X, low and high step state (V) | 1.4762 and 1.3532 | 1.4762 and 1.3532 | typ |
 | power_mw (21 to 22 us against 25 to 30 us) | 0.35723 | 0.35735 | typ |
 | power_mw | 0.23835 | 0.23843 | slow_cold |
-| supply bench, bias_change_pct at codes 0, 16 and 31 | @SUPPLYSH@ (self-heating on, operating points at every supply) | @SUPPLYISO@ | typ |
+| crossing and R_in of channel 0, sample 1 | 15.424, 15.2663 Ohm (PTAT pair self-heating on, CI run of f6ab99e) | 15.379, 15.2567 Ohm | typ |
+| crossing and R_in of channel 0, sample 2 | 17.480, 15.2891 Ohm (PTAT pair self-heating on, CI run of f6ab99e) | 17.438, 15.2798 Ohm | typ |
+| supply bench, bias_change_pct at codes 0, 16 and 31 | 0.1202, 0.1790 and 0.2521 (self-heating on, operating points at every supply) | 0.1203, 0.1793 and 0.2526 (CI run of commit 901cad1) | typ |
 
 The idle power over 21 to 22 us lies 0.03 % above that over 25 to 30 us at both corners, because the lines are still
 settling through their filter after DONE. DONE at slow_cold moved by 0.3 ns with the later clock start, which is the
