@@ -61,12 +61,7 @@ wrnodev {name}.ic
     state = corner.folder / f"{name}.ic"
     if not state.exists():
         raise MeasureError(f"{name} wrote no state")
-    nodes = [line.replace(".ic ", ".nodeset ", 1) for line in state.read_text().split("\n") if line.startswith(".ic ")]
-    if not nodes:
-        raise MeasureError(f"{state} holds no node voltages")
-    target = corner.folder / f"{name}.nodeset"
-    target.write_text("* node voltages at the end of the ramp\n" + "\n".join(nodes) + "\n")
-    return target
+    return decks.as_nodeset(corner, state)
 
 
 def main():
