@@ -74,8 +74,8 @@ $(CORE_NETLIST): $(CORE_GDS) cells/core.spice layout/merge_fingers.py layout/ext
 
 layout: $(CORE_NETLIST)
 
-# Short tests, the comparator's figures, then the whole sign-off of the core and the circuit
-test: cosim layout unit comparator
+# Short tests, then the whole sign-off of the core and the circuit
+test: cosim layout unit
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	$(SIGNOFF) run signoff/core.toml; core=$$?; $(SIGNOFF) run $(CONFIG) && exit $$core
 

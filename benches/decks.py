@@ -18,9 +18,11 @@ SUPPLY_LINE = "VSUPA VDDA 0 {vdd}"
 THERMAL_DEVICE = re.compile(r"^(x\S+)\s.*\bnpn13g2\b", re.IGNORECASE | re.MULTILINE)
 SOURCE = 15
 COUPLING = 1e-9
-# Test step edge for the high state's starting point
+# Control edges of the code switch and the supply bench's move
 EDGE_AT = 20e-9
 EDGE_RUN = 300e-9
+# The code switch only gives the node voltages that an operating point starts from
+SWITCH_OPTIONS = "reltol=1e-3"
 SUPPLY_MOVE = 100e-9
 SUPPLY_RUN = 3.5e-6
 SUPPLY_CHECK = 0.5e-6
@@ -30,6 +32,9 @@ SOLVED = {}
 RAMP = 2e-6
 RAMP_RUN = 6e-6
 RAMP_STEP = 10e-9
+# The ramp only gives the node voltages that an operating point starts from, so it runs with loose options. At the
+# header's own it stalled at the PTAT pair in some mismatch samples.
+RAMP_OPTIONS = "reltol=1e-3 gmin=1e-10 method=trap"
 # Longer steps across a control edge drive the kit HBT's self-heating node to NaN at -40 C
 MAX_STEP = 1e-9
 
@@ -229,7 +234,8 @@ def ramped_state(corner, name, levels, loads, temperature=None, supply=None):
     An operating point solved from scratch, isothermal or not, fails at some codes at -40 C, where the PTAT pair
     stalls, so every chain of states starts from the supply ramp that powers the chip up. The filter bypass is held
     closed throughout, because it carries no DC current and settles the lines faster. Opening it within the run
-    stopped the transient at the edge, so the bypass's control path is left out of the .nodeset instead."""
+    stopped the transient at the edge, so the bypass's control path takes the open level's values in the .nodeset
+    instead."""
     analog = "{vdd}" if supply is None else str(supply)
     text = frozen(corner, levels).replace(SUPPLY_LINE, f"VSUPA VDDA 0 pwl(0 0 {RAMP} {analog})")
     text = text.replace("VSUPD VDDD 0 {vddd}", f"VSUPD VDDD 0 pwl(0 0 {RAMP} {corner.vddd})")
@@ -242,6 +248,7 @@ def ramped_state(corner, name, levels, loads, temperature=None, supply=None):
 {text}
 {loads}
 {resistor_pad()}
+.option {RAMP_OPTIONS}
 .control
 {"" if temperature is None else f"option temp={temperature}"}
 save v(zq)
@@ -249,7 +256,7 @@ tran 10n {RAMP_RUN} 0 {RAMP_STEP} uic
 wrnodev {state.name}
 .endc
 """)
-    return as_nodeset(corner, state, free=() if levels["BYP"] else ("BYP",))
+    return as_nodeset(corner, state, switched=() if levels["BYP"] else ("BYP",))
 
 
 
@@ -295,9 +302,10 @@ def step_states(corner, code, temperature=None, with_channels=True):
     half-unit leg, each from its own operating point.
 
     Operating points solved from scratch fail at some codes at -40 C, isothermal or not. So each state is solved
-    from node voltages near it: the first code from a supply ramp, a later one from the end of a short transient
-    that switches the code bits from the nearest code already solved, and the high state from one that moves the
-    step edge, as the sequencer does."""
+    from node voltages near it: the first code's low state from a supply ramp, a later code's from the end of a short
+    transient that switches the code bits from the nearest code already solved, and the high state from the low one
+    with the step's driver and level shifter set as for the other level. An operating point from the nearest code
+    with the changed bits set the same way failed at -40 C."""
     low = code_levels(code, HALF=0, BYP=1, REN=1, AZ=1, STEP=0, STROBE=0)
     high = low | {"STEP": 1}
     loads = channels() if with_channels else line_loads()
@@ -307,7 +315,6 @@ def step_states(corner, code, temperature=None, with_channels=True):
     else:
         mean_line = "(" + " + ".join(f"v(bias{index})" for index in range(CHANNELS)) + f") / {CHANNELS * 550}"
     reads = f"let rep = v(xana.rep_in)\nlet zq = v(zq)\nlet line = {mean_line}\nprint rep zq line"
-    temperature_line = "" if temperature is None else f"option temp={temperature}"
     known = SOLVED.setdefault((corner.folder, temperature, with_channels), {})
 
     # Reach the low state
@@ -320,9 +327,10 @@ def step_states(corner, code, temperature=None, with_channels=True):
 {frozen(corner, before, waves)}
 {loads}
 {resistor_pad()}
-.include {known[nearest]}
+.include {as_nodeset(corner, known[nearest])}
+.option {SWITCH_OPTIONS}
 .control
-{temperature_line}
+{"" if temperature is None else f"option temp={temperature}"}
 save v(zq)
 tran 1n {EDGE_RUN} 0 {MAX_STEP}
 wrnodev {reached.name}
@@ -332,28 +340,14 @@ wrnodev {reached.name}
     else:
         nodeset = ramped_state(corner, name, low, loads, temperature)
 
-    # Solve it, then step the test current
+    # Solve it, then the high state from it
     exact = corner.folder / f"{name}_low.ic"
-    stepped = corner.folder / f"{name}_stepped.ic"
-    log = solved(corner, f"{name}_low", f"""{preamble(corner, f"pulsebias test step at code {code}")}
-{frozen(corner, low, {"STEP": edge(corner, 0, 1)})}
-{loads}
-{resistor_pad()}
-.include {nodeset}
-.control
-{temperature_line}
-op
-{reads}
-wrnodev {exact.name}
-save v(zq)
-tran 1n {EDGE_RUN} 0 {MAX_STEP}
-wrnodev {stepped.name}
-.endc
-""")
+    log = operating_point(corner, f"{name}_low", low, loads, f"{reads}\nwrnodev {exact.name}", temperature,
+                          options=f".include {nodeset}")
     found = {f"{key}_low": value for key, value in measure.printed_values(log, ["rep", "zq", "line"]).items()}
-    known[code] = as_nodeset(corner, exact)
+    known[code] = exact
     log = operating_point(corner, f"{name}_high", high, loads, reads, temperature,
-                          options=f".include {as_nodeset(corner, stepped)}")
+                          options=f".include {as_nodeset(corner, exact, switched=('STEP',))}")
     found |= {f"{key}_high": value for key, value in measure.printed_values(log, ["rep", "zq", "line"]).items()}
     return found
 
@@ -364,32 +358,64 @@ def edge(corner, start, end):
     return f"pwl(0 {low} {EDGE_AT} {low} {EDGE_AT + 10e-9} {high})"
 
 
-def as_nodeset(corner, state, free=()):
+def as_nodeset(corner, state, switched=()):
     """The node voltages that wrnodev wrote, as a .nodeset file beside it, without the self-heating nodes.
 
     A .nodeset on the HBTs' and resistors' thermal nodes made the operating point with the channels fail at -40 C
-    (NaN in the kit HBT's temperature limiting) or take five times longer, so those nodes start from ambient."""
+    (NaN in the kit HBT's temperature limiting) or take five times longer, so those nodes start from ambient.
+    Controls in switched have the other level in the run that uses the file, so their drivers and level shifters
+    take the values of another control that has that level in the state. Left without a value, such a path sent
+    the first Newton step astray, which cost gmin stepping and failed at -40 C."""
     devices = {name.lower() for name in THERMAL_DEVICE.findall(Path(corner.netlist).read_text())}
-    # Controls that differ from the run that wrote the state leave their drivers and level shifters free
-    paths = [(f"xdrv{control.lower()}", f"xup{control.lower()}") for control in free]
-    loose = {control.lower() for control in free} | {f"xana.{side}{control.lower()}{tail}" for control in free
-                                                      for side in "lh" for tail in ("", "_b")}
-    nodes = []
+    voltages = {}
     for line in state.read_text().split("\n"):
-        found = re.match(r"\.ic v\((\S+)\)", line)
-        if not found:
-            continue
-        path = found[1].split(".")
+        found = re.match(r"\.ic v\((\S+)\) = (\S+)", line)
+        if found:
+            voltages[found[1]] = found[2]
+    if not voltages:
+        raise MeasureError(f"{state} holds no node voltages")
+
+    # Drop the thermal nodes and the paths of the controls that change
+    changing = [control.lower() for control in switched]
+    kept = {}
+    for node, value in voltages.items():
+        path = node.split(".")
         if path[-1] == "dt" or (path[-1] == "t" and len(path) > 1 and path[-2] in devices):
             continue
-        if found[1] in loose or (len(path) > 2 and any(path[1] in pair for pair in paths)):
+        if any(control_path(node, control) is not None for control in changing):
             continue
-        nodes.append(line.replace(".ic ", ".nodeset ", 1))
-    if not nodes:
-        raise MeasureError(f"{state} holds no node voltages")
+        kept[node] = value
+
+    # Give a switched control's path the values of a control at its new level
+    for control in (control.lower() for control in switched):
+        if control not in voltages:
+            raise MeasureError(f"{state} holds no level for {control}")
+        level = float(voltages[control]) < corner.vddd / 2
+        donor = next((other.lower() for other in CONTROLS if other.lower() not in changing and other.lower() in voltages
+                      and (float(voltages[other.lower()]) > corner.vddd / 2) == level), None)
+        if donor is None:
+            raise MeasureError(f"{state} holds no control at the level that {control} takes")
+        for node, value in voltages.items():
+            rest = control_path(node, donor)
+            if rest is not None:
+                kept[rest[0] + control + rest[1]] = value
+
     target = state.with_suffix(".nodeset")
-    target.write_text(f"* node voltages from {state.name}\n" + "\n".join(nodes) + "\n")
+    target.write_text(f"* node voltages from {state.name}\n" + "".join(f".nodeset v({node}) = {value}\n"
+                                                                       for node, value in kept.items()))
     return target
+
+
+def control_path(node, control):
+    """The parts of a node's name around the control's name, where the node is on that control's driver or level
+    shifter path, or None."""
+    for prefix, tails in (("xana.xdrv", None), ("xana.xup", None), ("xana.l", ("", "_b")), ("xana.h", ("", "_b")),
+                          ("", ("",))):
+        if node.startswith(prefix + control):
+            rest = node[len(prefix + control):]
+            if (tails is None and rest.startswith(".")) or (tails is not None and rest in tails):
+                return prefix, rest
+    return None
 
 
 def step_difference(corner, code, temperature=None, with_channels=True):
@@ -414,7 +440,7 @@ def lines_at_supplies(corner, code, supplies):
                           options=f".include {ramped_state(corner, name, levels, channels())}")
     solved_lines = {corner.vdd: measure.printed_values(log, [f"line{index}" for index in range(CHANNELS)])}
     # Close the filter bypass for the moves, which settles the lines within the run and leaves their DC values
-    start = as_nodeset(corner, exact, free=("BYP",))
+    start = as_nodeset(corner, exact, switched=("BYP",))
     moving = levels | {"BYP": 1}
     movement = 0.0
     for supply in supplies:

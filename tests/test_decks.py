@@ -63,10 +63,20 @@ def test_every_channel_gets_its_own_port():
     assert "RSRC" not in text
 
 
-def test_nodeset_frees_a_control_path(tmp_path):
+def test_nodeset_switches_a_control_path(tmp_path):
     state = tmp_path / "state.ic"
     state.write_text(STATE + ".ic v(xana.hbyp) = 2.5\n.ic v(xana.hbyp_b) = 0\n.ic v(xana.xupbyp.a) = 0\n"
-                     ".ic v(xana.xdrvbyp.net1) = 1.2\n.ic v(byp) = 1.2\n.ic v(xana.hren) = 2.5\n")
-    text = decks.as_nodeset(fake_corner(tmp_path), state, free=("BYP",)).read_text()
-    assert "byp" not in text
-    assert ".nodeset v(xana.hren) = 2.5" in text and ".nodeset v(xana.rep_in) = 0.82" in text
+                     ".ic v(xana.xdrvbyp.net1) = 0\n.ic v(byp) = 1.2\n"
+                     ".ic v(xana.hstep) = 0\n.ic v(xana.hstep_b) = 2.5\n.ic v(xana.xupstep.a) = 2.5\n"
+                     ".ic v(xana.xdrvstep.net1) = 1.2\n.ic v(step) = 0\n.ic v(xana.lstrobe) = 0\n")
+    text = decks.as_nodeset(fake_corner(tmp_path), state, switched=("BYP",)).read_text()
+    assert ".nodeset v(byp) = 0" in text and ".nodeset v(xana.hbyp) = 0" in text
+    assert ".nodeset v(xana.hbyp_b) = 2.5" in text and ".nodeset v(xana.xdrvbyp.net1) = 1.2" in text
+    assert ".nodeset v(xana.hstep) = 0" in text and ".nodeset v(xana.rep_in) = 0.82" in text
+
+
+def test_nodeset_fails_without_a_control_at_the_new_level(tmp_path):
+    state = tmp_path / "state.ic"
+    state.write_text(STATE + ".ic v(byp) = 1.2\n")
+    with pytest.raises(MeasureError):
+        decks.as_nodeset(fake_corner(tmp_path), state, switched=("BYP",))
