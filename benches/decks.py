@@ -24,8 +24,12 @@ EDGE_RUN = 300e-9
 SUPPLY_MOVE = 100e-9
 SUPPLY_RUN = 3.5e-6
 SUPPLY_CHECK = 0.5e-6
+SUPPLY_STEP = 50e-9
+SUPPLY_TAIL = 50e-9
 # Solved low states of the search, by folder, temperature and load
 SOLVED = {}
+# Supply ramps of the supply bench, by folder and code
+RAMPED = {}
 # Supply ramp into a first state
 RAMP = 2e-6
 RAMP_RUN = 6e-6
@@ -398,47 +402,76 @@ def step_difference(corner, code, temperature=None, with_channels=True):
     return (found["rep_high"] - found["rep_low"]) - (found["zq_high"] - found["zq_low"])
 
 
-def lines_at_supplies(corner, code, supplies):
+def lines_at_supplies(corner, code, supplies, start_code=None):
     """Line currents in the state after DONE at each supply, code frozen, in the order given, and the largest
-    movement of any line over the last SUPPLY_CHECK of each run that moved the supply, as a share.
+    movement of any line over the last SUPPLY_CHECK before each reading at a moved supply, as a share.
 
-    The corner's own supply is an operating point solved from the end of a supply ramp. Every other supply is read at
-    the end of a transient that moves VDDA there from that solution, with the filter bypass closed, which carries no
-    DC current. Operating points at the moved supplies failed
-    at -40 C from every start tried, and a DC sweep of VDDA lost its operating point between supplies."""
+    One transient from the operating point at the corner's supply, solved from the end of a supply ramp, gives every
+    figure. Its first point is that operating point. The filter bypass then closes, which carries no DC current, and
+    VDDA walks through the other supplies, each held SUPPLY_RUN after its move and read at the end of the hold.
+    Operating points at the moved supplies failed at -40 C from every start tried, and a DC sweep of VDDA lost its
+    operating point between supplies.
+
+    The operating point starts from the supply ramp into start_code (the code itself if not given), which runs once
+    a bench folder, with the code bits that differ left free."""
     levels = after_done(code)
-    control = "\n".join(f"let line{index} = i(vline{index})\nprint line{index}" for index in range(CHANNELS))
     name = f"lines_code{code}"
-    exact = corner.folder / f"{name}.ic"
-    log = operating_point(corner, name, levels, channels(), f"{control}\nwrnodev {exact.name}",
-                          options=f".include {ramped_state(corner, name, levels, channels())}")
-    solved_lines = {corner.vdd: measure.printed_values(log, [f"line{index}" for index in range(CHANNELS)])}
-    # Close the filter bypass for the moves, which settles the lines within the run and leaves their DC values
-    start = as_nodeset(corner, exact, free=("BYP",))
-    moving = levels | {"BYP": 1}
-    movement = 0.0
-    for supply in supplies:
-        if supply in solved_lines:
-            continue
-        end = EDGE_AT + SUPPLY_MOVE + SUPPLY_RUN
-        reads = "\n".join(f"meas tran late{index} find i(vline{index}) at={end}\n"
-                          f"meas tran early{index} find i(vline{index}) at={end - SUPPLY_CHECK}"
-                          for index in range(CHANNELS))
-        text = frozen(corner, moving).replace(SUPPLY_LINE, f"VSUPA VDDA 0 pwl(0 {corner.vdd} {EDGE_AT} {corner.vdd} "
-                                                            f"{EDGE_AT + SUPPLY_MOVE} {supply})")
-        log = solved(corner, f"{name}_{supply * 1000:.0f}mv_move", f"""{preamble(corner, f"pulsebias VDDA moved to {supply} V")}
+    start_code = code if start_code is None else start_code
+    key = (corner.folder, start_code)
+    if key not in RAMPED:
+        ramped_state(corner, f"lines_code{start_code}", after_done(start_code), channels())
+        RAMPED[key] = corner.folder / f"lines_code{start_code}_ramped.ic"
+
+    # Leave the bypass and the differing code bits free, with their drivers and level shifters
+    differing = tuple(f"D{bit}" for bit in range(5) if (code ^ start_code) >> bit & 1)
+    start = corner.folder / f"{name}_start.ic"
+    start.write_text(RAMPED[key].read_text())
+    nodeset = as_nodeset(corner, start, free=("BYP",) + differing)
+
+    # Walk the other supplies from the end nearest the corner's own
+    others = sorted(supply for supply in supplies if supply != corner.vdd)
+    if not others:
+        raise MeasureError(f"no supply other than {corner.vdd} V to move to")
+    if abs(others[-1] - corner.vdd) < abs(others[0] - corner.vdd):
+        others.reverse()
+    points = [(0, corner.vdd), (EDGE_AT, corner.vdd)]
+    readings = []
+    for supply in others:
+        moved = points[-1][0] + SUPPLY_MOVE
+        points += [(moved, supply), (moved + SUPPLY_RUN, supply)]
+        readings.append(moved + SUPPLY_RUN)
+    wave = " ".join(f"{time:.9g} {value:g}" for time, value in points)
+    text = frozen(corner, levels, {"BYP": edge(corner, 0, 1)}).replace(SUPPLY_LINE, f"VSUPA VDDA 0 pwl({wave})")
+
+    # Read the operating point from the run's first point, each moved supply at the end of its hold
+    reads = [f"let line{index} = i(vline{index})[0]\nprint line{index}" for index in range(CHANNELS)]
+    for number, end in enumerate(readings):
+        reads += [f"meas tran late{number}_{index} find i(vline{index}) at={end:.9g}\n"
+                  f"meas tran early{number}_{index} find i(vline{index}) at={end - SUPPLY_CHECK:.9g}"
+                  for index in range(CHANNELS)]
+    # Longer steps across a control edge drive the HBT self-heating node to NaN at -40 C, so only an isothermal run
+    # takes the long step
+    step = SUPPLY_STEP if corner.isothermal else MAX_STEP
+    log = solved(corner, f"{name}_supplies", f"""{preamble(corner, f"pulsebias VDDA through {len(others)} supplies at code {code}")}
 {text}
 {channels()}
 {resistor_pad()}
-.include {start}
+.include {nodeset}
 .control
 save {" ".join(f"i(vline{index})" for index in range(CHANNELS))}
-tran 1n {end} 0 {MAX_STEP}
-{reads}
+tran 1n {readings[-1] + SUPPLY_TAIL:.9g} 0 {step}
+{chr(10).join(reads)}
 .endc
 """)
-        found = measure.printed_values(log, [f"{kind}{index}" for kind in ("late", "early") for index in range(CHANNELS)])
-        solved_lines[supply] = {f"line{index}": found[f"late{index}"] for index in range(CHANNELS)}
-        movement = max([movement] + [abs(found[f"late{index}"] - found[f"early{index}"]) / abs(found[f"late{index}"])
-                                     for index in range(CHANNELS)])
-    return [[solved_lines[supply][f"line{index}"] for index in range(CHANNELS)] for supply in supplies], movement
+    names = [f"line{index}" for index in range(CHANNELS)]
+    names += [f"{kind}{number}_{index}" for number in range(len(readings)) for kind in ("late", "early")
+              for index in range(CHANNELS)]
+    found = measure.printed_values(log, names)
+    solved_lines = {corner.vdd: [found[f"line{index}"] for index in range(CHANNELS)]}
+    movement = 0.0
+    for number, supply in enumerate(others):
+        late = [found[f"late{number}_{index}"] for index in range(CHANNELS)]
+        early = [found[f"early{number}_{index}"] for index in range(CHANNELS)]
+        solved_lines[supply] = late
+        movement = max([movement] + [abs(last - before) / abs(last) for last, before in zip(late, early)])
+    return [solved_lines[supply] for supply in supplies], movement

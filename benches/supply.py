@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Supply bench: line currents from 2.25 to 2.75 V with the code frozen, from operating points."""
+"""Supply bench: line currents from 2.25 to 2.75 V with the code frozen."""
 
 import os
 import sys
@@ -11,6 +11,8 @@ from measure import MeasureError  # noqa: E402
 
 CODES = (0, 16, 31)
 SUPPLIES = (2.25, 2.375, 2.5, 2.625, 2.75)
+# Code whose supply ramp starts each code's operating point
+STARTS = {0: 16, 16: 16, 31: 31}
 
 
 def main():
@@ -19,8 +21,11 @@ def main():
     # Run the HBTs isothermal, because their self-heating stalls the operating point at -40 C
     corner.isothermal = os.environ.get("SUPPLY_SELF_HEATING") != "1"
     print(f"HBT self-heating {'off' if corner.isothermal else 'on'}", flush=True)
+
+    # Start code 0 from the ramp into code 16, one bit away. Code 31 ramps itself, because its operating point
+    # from that state converged only as a transient operating point at slow_cold.
     for code in CODES:
-        table, movement = decks.lines_at_supplies(corner, code, SUPPLIES)
+        table, movement = decks.lines_at_supplies(corner, code, SUPPLIES, start_code=STARTS[code])
         print(f"settle_pct = {movement * 100:.5f}")
         middle = SUPPLIES.index(2.5)
         for index in range(decks.CHANNELS):

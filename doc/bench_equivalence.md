@@ -17,7 +17,7 @@ An operating point of the frozen top solved from scratch fails at some codes at 
 | later code, step low | the code bits switched from the nearest code already solved (300 ns, steps of 1 ns at most) | operating point |
 | step high | the step edge from the solved low state (300 ns, steps of 1 ns at most) | operating point |
 | after DONE (lines, R_in) | supply ramp as above, with the filter bypass held closed | S-parameter run |
-| after DONE at another supply (supply bench) | VDDA moved there in 100 ns from the solved state at the corner's supply | the end of that run, 3.5 us after the move with the filter bypass closed, steps of 1 ns at most |
+| after DONE at the other supplies (supply bench) | one transient from the operating point at the corner's supply, VDDA moved in 100 ns to each supply in turn | the end of each supply's 3.5 us hold, with the filter bypass closed, steps of 50 ns at most |
 
 The filter bypass carries no DC current, so holding it closed during the ramp only settles the lines faster; the
 .nodeset then leaves out the bypass's driver and level shifter, which the operating point solves with the bypass
@@ -26,12 +26,16 @@ points at -40 C). A run that ngspice can finish only as a transient operating po
 with other settings.
 
 The supply bench runs its HBTs isothermal (selft=0 on every npn13G2 instance), and it reads the lines at the other
-supplies at the end of the transient that moves VDDA, not from an operating point. The filter bypass is closed for
-that run, because it carries no DC current and lets the lines settle within it. Operating points at the moved
+supplies from a transient, not from operating points. Each code takes one run. Its first point is the operating point
+at the corner's supply, which gives that supply's figures. The filter bypass then closes, because it carries no DC
+current and lets the lines settle, and VDDA walks through the other supplies from the end nearest the corner's own.
+Each supply is held 3.5 us after its 100 ns move and read at the end of the hold. Operating points at the moved
 supplies failed at slow_cold from every start tried, with self-heating on and off. The bench prints the largest
-movement of any line over the last 0.5 us of each such run as settle_pct, which its own row holds under 0.05 %.
-The line currents are set by the PMOS mirror, and the HBTs' heating reaches them only through the cascodes' output
-resistance.
+movement of any line over the last 0.5 us of each hold as settle_pct, which its own row holds under 0.05 %. The
+line currents are set by the PMOS mirror, and the HBTs' heating reaches them only through the cascodes' output
+resistance. Code 0 starts its operating point from the supply ramp into code 16 with the differing bit's driver and
+level shifter left free. Code 31 ramps itself, because from code 16's ramp its operating point converged only as a
+transient operating point at slow_cold.
 
 The core's PTAT pair runs isothermal in every bench (selft=0 on its 36 npn13G2), because its thermal nodes stalled
 the operating point of the S-parameter run at slow_cold and in 6 of 120 mismatch samples of the CI run of commit
@@ -80,6 +84,42 @@ over 21 to 22 us. The frozen-code search for the best code runs at typical alone
 The idle power over 21 to 22 us lies 0.03 % above that over 25 to 30 us at both corners, because the lines are still
 settling through their filter after DONE. DONE at slow_cold moved by 0.3 ns with the later clock start, which is the
 time step near the edge.
+
+## Supply bench in one run a code
+
+The supply bench first moved VDDA from the operating point to each other supply in a run of its own, with steps of
+1 ns at most, and ramped each code from zero. That cost 385 to 607 s of ngspice CPU a corner in the CI run of commit
+901cad1. It now takes one run a code through all four other supplies, with steps of 50 ns at most, and code 0 starts
+from the supply ramp into code 16. That costs 53 to 87 s a corner.
+
+The step was checked on the same deck at typ (10 and 20 ns) and slow_cold (20 and 50 ns). Every reading agreed to
+the seven digits that meas prints. The first supply of each run is reached exactly as in the CI run and read the same
+at every corner (2.496541 mA at typ, code 16, 2.25 V, in both). A later supply is now reached from its neighbour, not
+from the corner's supply, 125 mV away in place of up to 500 mV. Where the CI run's lines were still moving at their
+end, the new reading lies nearer the settled value. A move from 2.25 to 2.75 V run on to 10 us, with the CI run's deck
+and steps of 50 ns, shows this:
+
+| line 0 at 2.75 V | CI run, 3.5 us after the move | same move, 6.5 to 10 us after it | this bench |
+|---|---|---|---|
+| slow_hot, code 0 (mA) | 2.179410 | 2.179380 | 2.179381 |
+| slow_cold, code 31 (mA) | 2.240576 | 2.240564 | 2.240565 |
+
+A figure of this bench may therefore differ from the CI run's by up to the CI run's own settle_pct at that corner and
+code, which is how far its readings were still moving. Every figure lies within that. The one exception is fast_cold
+at code 16, where the 2.25 V reading differs by 1 nA, the last digit that meas prints, and moves the rounded figure
+by one in its last place (0.093473 against 0.093430 before rounding).
+
+| corner | bias_change_pct at codes 0, 16 and 31, CI run | this bench | settle_pct, CI run | this bench | CPU s, CI run | this bench |
+|---|---|---|---|---|---|---|
+| typ | 0.1203, 0.1793, 0.2526 | 0.1203, 0.1793, 0.2526 | 0.00060, 0.00056, 0.00064 | 0.00060, 0.00052, 0.00064 | 569 | 87 |
+| slow_cold | 0.1608, 0.2411, 0.3253 | 0.1605, 0.2407, 0.3248 | 0.00077, 0.00078, 0.00098 | 0.00077, 0.00078, 0.00098 | 444 | 74 |
+| slow_hot | 0.3222, 0.4732, 0.6337 | 0.3209, 0.4722, 0.6328 | 0.00262, 0.00216, 0.00229 | 0.00234, 0.00206, 0.00226 | 607 | 86 |
+| fast_cold | 0.0633, 0.0935, 0.1337 | 0.0633, 0.0934, 0.1337 | 0.00005, 0.00004, 0.00004 | 0.00000, 0.00004, 0.00000 | 385 | 53 |
+
+The line currents at 2.5 V (line0_code*_ma) agree to the printed 0.01 uA at typ and fast_cold, where 2.5 V is the
+operating point or the first supply. At slow_cold and slow_hot they lie 0.01 to 0.03 uA lower, for the reason above.
+The settle_pct of a later hold is now near zero, so the figure is set by the first hold, where the bypass closes and
+VDDA makes its first move.
 
 ## Running the checks
 

@@ -11,8 +11,11 @@ The operating point of the whole circuit at -40 C does not converge from the nod
 DONE the lines settle through the gate-line filter, and a 2 us run is too short for them.
 
 ## Fix
-The bench reads the lines at the moved supplies at the end of a transient that runs 3.5 us after the move, with the
-filter bypass closed (it carries no DC current), and prints the largest movement over the last 0.5 us as settle_pct
-under the own row supply_settle. The HBTs run isothermal in this bench. In the CI run of commit 901cad1 settle_pct was
-at most 0.0026 %, and bias_change_pct at typ was 0.1203, 0.1793 and 0.2526 %, against 0.1202, 0.1790 and 0.2521 %
-from operating points with self-heating on.
+The bench reads the lines at the moved supplies at the end of a transient that holds each supply 3.5 us after its
+move, with the filter bypass closed (it carries no DC current), and prints the largest movement over the last 0.5 us
+of each hold as settle_pct under the own row supply_settle. One such run a code now walks through every supply. The
+HBTs run isothermal in this bench. In the CI run of commit 901cad1 settle_pct was at most 0.0026 %, and
+bias_change_pct at typ was 0.1203, 0.1793 and 0.2526 %, against 0.1202, 0.1790 and 0.2521 % from operating points
+with self-heating on. When code 31 started its operating point from the supply ramp into code 16, with the four
+differing code bits left free, it converged only as a transient operating point at slow_cold in a trial run of this bench,
+so code 31 ramps itself and only code 0 starts from code 16's ramp.
