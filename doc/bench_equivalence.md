@@ -90,7 +90,7 @@ time step near the edge.
 The supply bench first moved VDDA from the operating point to each other supply in a run of its own, with steps of
 1 ns at most, and ramped each code from zero. That cost 385 to 607 s of ngspice CPU a corner in the CI run of commit
 901cad1. It now takes one run a code through all four other supplies, with steps of 50 ns at most, and code 0 starts
-from the supply ramp into code 16. That costs 53 to 87 s a corner.
+from the supply ramp into code 16. That costs 54 to 98 s a corner on a machine loaded with other runs.
 
 The step was checked on the same deck at typ (10 and 20 ns) and slow_cold (20 and 50 ns). Every reading agreed to
 the seven digits that meas prints. The first supply of each run is reached exactly as in the CI run and read the same
@@ -111,10 +111,10 @@ by one in its last place (0.093473 against 0.093430 before rounding).
 
 | corner | bias_change_pct at codes 0, 16 and 31, CI run | this bench | settle_pct, CI run | this bench | CPU s, CI run | this bench |
 |---|---|---|---|---|---|---|
-| typ | 0.1203, 0.1793, 0.2526 | 0.1203, 0.1793, 0.2526 | 0.00060, 0.00056, 0.00064 | 0.00060, 0.00052, 0.00064 | 569 | 87 |
-| slow_cold | 0.1608, 0.2411, 0.3253 | 0.1605, 0.2407, 0.3248 | 0.00077, 0.00078, 0.00098 | 0.00077, 0.00078, 0.00098 | 444 | 74 |
-| slow_hot | 0.3222, 0.4732, 0.6337 | 0.3209, 0.4722, 0.6328 | 0.00262, 0.00216, 0.00229 | 0.00234, 0.00206, 0.00226 | 607 | 86 |
-| fast_cold | 0.0633, 0.0935, 0.1337 | 0.0633, 0.0934, 0.1337 | 0.00005, 0.00004, 0.00004 | 0.00000, 0.00004, 0.00000 | 385 | 53 |
+| typ | 0.1203, 0.1793, 0.2526 | 0.1203, 0.1793, 0.2526 | 0.00060, 0.00056, 0.00064 | 0.00060, 0.00052, 0.00064 | 569 | 98 |
+| slow_cold | 0.1608, 0.2411, 0.3253 | 0.1605, 0.2407, 0.3248 | 0.00077, 0.00078, 0.00098 | 0.00077, 0.00078, 0.00098 | 444 | 80 |
+| slow_hot | 0.3222, 0.4732, 0.6337 | 0.3209, 0.4722, 0.6328 | 0.00262, 0.00216, 0.00229 | 0.00234, 0.00206, 0.00226 | 607 | 94 |
+| fast_cold | 0.0633, 0.0935, 0.1337 | 0.0633, 0.0934, 0.1337 | 0.00005, 0.00004, 0.00004 | 0.00000, 0.00004, 0.00000 | 385 | 54 |
 
 The line currents at 2.5 V (line0_code*_ma) agree to the printed 0.01 uA at typ and fast_cold, where 2.5 V is the
 operating point or the first supply. At slow_cold and slow_hot they lie 0.01 to 0.03 uA lower, for the reason above.
