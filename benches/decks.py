@@ -21,8 +21,6 @@ COUPLING = 1e-9
 # Control edges of the code switch and the supply bench's move
 EDGE_AT = 20e-9
 EDGE_RUN = 300e-9
-# The code switch only gives the node voltages that an operating point starts from
-SWITCH_OPTIONS = "reltol=1e-3"
 SUPPLY_MOVE = 100e-9
 SUPPLY_RUN = 3.5e-6
 SUPPLY_CHECK = 0.5e-6
@@ -36,9 +34,6 @@ RAMPED = {}
 RAMP = 2e-6
 RAMP_RUN = 6e-6
 RAMP_STEP = 10e-9
-# The ramp only gives the node voltages that an operating point starts from, so it runs with loose options. At the
-# header's own it stalled at the PTAT pair in some mismatch samples.
-RAMP_OPTIONS = "reltol=1e-3 gmin=1e-10 method=trap"
 # Longer steps across a control edge drive the kit HBT's self-heating node to NaN at -40 C
 MAX_STEP = 1e-9
 
@@ -252,7 +247,6 @@ def ramped_state(corner, name, levels, loads, temperature=None, supply=None):
 {text}
 {loads}
 {resistor_pad()}
-.option {RAMP_OPTIONS}
 .control
 {"" if temperature is None else f"option temp={temperature}"}
 save v(zq)
@@ -332,7 +326,6 @@ def step_states(corner, code, temperature=None, with_channels=True):
 {loads}
 {resistor_pad()}
 .include {as_nodeset(corner, known[nearest])}
-.option {SWITCH_OPTIONS}
 .control
 {"" if temperature is None else f"option temp={temperature}"}
 save v(zq)

@@ -15,13 +15,14 @@ An operating point of the frozen top solved from scratch fails at some codes at 
 |---|---|---|
 | first code of a replica search, step low | supply ramp with the controls held (2 us ramp, 6 us run, steps of 10 ns at most) | operating point |
 | later code, step low | the code bits switched from the nearest code already solved (300 ns, steps of 1 ns at most) | operating point |
-| step high | the step edge from the solved low state (300 ns, steps of 1 ns at most) | operating point |
+| step high | the solved low state, with the step's driver and level shifter set as for the high level | operating point |
 | after DONE (lines, R_in) | supply ramp as above, with the filter bypass held closed | S-parameter run |
 | after DONE at the other supplies (supply bench) | one transient from the operating point at the corner's supply, VDDA moved in 100 ns to each supply in turn | the end of each supply's 3.5 us hold, with the filter bypass closed, steps of 50 ns at most |
 
-The filter bypass carries no DC current, so holding it closed during the ramp only settles the lines faster; the
-.nodeset then leaves out the bypass's driver and level shifter, which the operating point solves with the bypass
-open. The .nodeset files also leave out the thermal nodes of the HBTs and resistors (see the note on operating
+The filter bypass carries no DC current, so holding it closed during the ramp only settles the lines faster. The
+.nodeset then gives the bypass's driver and level shifter the values of another control that is low in the same
+state, because every control's path is the same circuit. Left without a value, that path sent the first Newton
+step astray (see the note on control paths left free in a .nodeset). The .nodeset files also leave out the thermal nodes of the HBTs and resistors (see the note on operating
 points at -40 C). A run that ngspice can finish only as a transient operating point fails the bench, and no run is repeated
 with other settings.
 
@@ -34,7 +35,7 @@ supplies failed at slow_cold from every start tried, with self-heating on and of
 movement of any line over the last 0.5 us of each hold as settle_pct, which its own row holds under 0.05 %. The
 line currents are set by the PMOS mirror, and the HBTs' heating reaches them only through the cascodes' output
 resistance. Code 0 starts its operating point from the supply ramp into code 16 with the differing bit's driver and
-level shifter left free. Code 31 ramps itself, because from code 16's ramp its operating point converged only as a
+level shifter set the same way. Code 31 ramps itself, because from code 16's ramp its operating point converged only as a
 transient operating point at slow_cold.
 
 The core's PTAT pair runs isothermal in every bench (selft=0 on its 36 npn13G2), because its thermal nodes stalled
@@ -120,6 +121,16 @@ The line currents at 2.5 V (line0_code*_ma) agree to the printed 0.01 uA at typ 
 operating point or the first supply. At slow_cold and slow_hot they lie 0.01 to 0.03 uA lower, for the reason above.
 The settle_pct of a later hold is now near zero, so the figure is set by the first hold, where the bypass closes and
 VDDA makes its first move.
+
+## The test step's high state
+
+The high state of each code was solved from the end of a 300 ns transient that stepped the test current from the
+solved low state. It is now solved straight from the exact low state, with only the step's driver and level shifter
+set for the high level. Both are operating points of the same circuit, so only the start differs. The match bench
+was run on this method with four samples at each corner (signoff sim with --samples 4 on commit 6b1f0a6's parent
+tree, 22:12 UTC). Its crossing, ch_dev_pct and all eight r_in_ohm figures equal the CI run of commit 901cad1 to the
+printed digit at all 16 samples, except slow_cold sample 4, which printed no R_in in that CI run and now does
+(14.92 to 15.02 Ohm). The low state's run lost its 300 ns transient, which was a third of a search code's CPU.
 
 ## Running the checks
 
