@@ -127,9 +127,8 @@ VDDA makes its first move.
 The high state of each code was solved from the end of a 300 ns transient that stepped the test current from the
 solved low state. It is now solved straight from the exact low state, with only the step's driver and level shifter
 set for the high level. Both are operating points of the same circuit, so only the start differs. The match bench
-was run on this method with four samples at each corner (signoff sim with --samples 4 on commit 6b1f0a6's parent
-tree, 22:12 UTC). Its crossing, ch_dev_pct and all eight r_in_ohm figures equal the CI run of commit 901cad1 to the
-printed digit at all 16 samples, except slow_cold sample 4, which printed no R_in in that CI run and now does
+of commit b5db314 was run with four samples at each corner (signoff sim with --samples 4). Its crossing, ch_dev_pct
+and all eight r_in_ohm figures equal the CI run of commit 901cad1 to the printed digit at all 16 samples, except slow_cold sample 4, which printed no R_in in that CI run and now does
 (14.92 to 15.02 Ohm). The low state's run lost its 300 ns transient, which was a third of a search code's CPU.
 
 ## Running the checks
