@@ -12,6 +12,11 @@ from measure import MeasureError  # noqa: E402
 RAMP_END = 10e-6
 # The clock starts 0.95 us before reset is released, at the phase it would have had from 50 ns
 CLOCK_START = 9.05e-6
+# The clock stops at 19 us, after DONE, because its edges cost time steps through the idle window
+CLOCK_CYCLES = 100
+# Most time steps of the run follow the clock's edges, which the default chgtol of 1e-14 resolves far finer
+# than any figure needs
+CHARGE_TOLERANCE = 1e-12
 STOP = 22e-6
 IDLE_WINDOW = (21e-6, 22e-6)
 AGREEMENT = 0.01
@@ -24,11 +29,13 @@ PROBES = ["v(done)", "v(err)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "
 
 
 def transient(corner):
-    lines = f"""{decks.calibration_top(corner, "pulsebias calibration transient", RAMP_END, CLOCK_START)}
+    lines = f"""{decks.calibration_top(corner, "pulsebias calibration transient", RAMP_END, CLOCK_START, CLOCK_CYCLES,
+                       CHARGE_TOLERANCE)}
 .control
 save {' '.join(PROBES)}
 tran 20n {STOP} uic
 wrdata tran.txt {' '.join(PROBES)}
+wrnodev tran_end.ic
 .endc
 """
     decks.run(corner, "tran", lines)
@@ -77,7 +84,9 @@ def main():
     # Channels at the code found
     lines_done = [measure.value_at(times, waves[f"i(vline{index})"], done_at + 0.2e-6) for index in range(decks.CHANNELS)]
     lines_end = [measure.value_at(times, waves[f"i(vline{index})"], STOP) for index in range(decks.CHANNELS)]
-    lines_op, impedances = decks.small_signal(corner, code)
+    # Start the S-parameter run's operating point from the transient's end, not from a supply ramp of its own
+    start = decks.frozen_state(corner, corner.folder / "tran_end.ic")
+    lines_op, impedances = decks.small_signal(corner, code, nodeset=start)
     for index in range(decks.CHANNELS):
         print(f"line{index}_ma_done = {lines_done[index] * 1e3:.5f}")
         print(f"line{index}_ma_end = {lines_end[index] * 1e3:.5f}")

@@ -109,9 +109,11 @@ def channels(source_ac=0, ports=False):
     return "\n".join(lines) + "\n"
 
 
-def calibration_top(corner, title, ramp, clock_start):
+def calibration_top(corner, title, ramp, clock_start, clock_cycles=None, charge_tolerance=None):
     """The whole IP with its sequencer in d_cosim, supplies ramped over ramp, reset released at its end, the clock
-    started at clock_start, the eight channels and the external resistor."""
+    started at clock_start, the eight channels and the external resistor.
+
+    clock_cycles stops the clock after that many cycles, and charge_tolerance sets ngspice's chgtol."""
     cosim = ROOT / "build/cosim/cal_seq.so"
     if not cosim.exists():
         raise MeasureError(f"{cosim} is missing: run make cosim")
@@ -124,7 +126,7 @@ VGND VSS 0 0
 VSUPD VDDD 0 pwl(0 0 {ramp} {{vddd}})
 
 * clock and reset through 50 Ohm
-VCLKGEN CLKGEN 0 pulse(0 {{vddd}} {clock_start} 1n 1n 49n 100n)
+VCLKGEN CLKGEN 0 pulse(0 {{vddd}} {clock_start} 1n 1n 49n 100n{"" if clock_cycles is None else f" {clock_cycles}"})
 RCLK CLKGEN CLK 50
 VRSTGEN RSTGEN 0 pwl(0 0 {ramp} 0 {ramp + 1e-9} {{vddd}})
 RRST RSTGEN RST_N 50
@@ -143,7 +145,7 @@ CCODE0 CODE0 0 1p
 {channels()}
 {resistor_pad()}
 * KLU is a quarter faster here, and these decks run no .noise
-.options klu
+.options klu{"" if charge_tolerance is None else f" chgtol={charge_tolerance:g}"}
 """
 
 
@@ -253,21 +255,52 @@ wrnodev {state.name}
 
 
 
+def frozen_state(corner, state):
+    """The node voltages that wrnodev wrote in a calibration top, as a .nodeset file for the frozen top.
+
+    The sequencer's outputs become the control nodes that the frozen top drives from sources. The clock, reset,
+    bridge and read-back nodes have no counterpart there and are dropped."""
+    controls = {name.lower() for name in CONTROLS} | {"dec"}
+    dropped = {"clk", "clkgen", "rst_n", "rstgen", "done", "err"} | {f"code{bit}" for bit in range(5)}
+    lines = []
+    for line in state.read_text().split("\n"):
+        found = re.match(r"\.ic v\((\S+)\)(.*)$", line)
+        if not found:
+            continue
+        node = found[1]
+        if node.startswith("xdut.xana."):
+            node = node[len("xdut."):]
+        elif node.startswith("xdut."):
+            if node[len("xdut."):] not in controls:
+                continue
+            node = node[len("xdut."):]
+        elif node in dropped:
+            continue
+        lines.append(f".ic v({node}){found[2]}")
+    if not lines:
+        raise MeasureError(f"{state} holds no node voltages")
+    target = state.with_name(f"{state.stem}_frozen.ic")
+    target.write_text(f"* {state.name} renamed for the frozen top\n" + "\n".join(lines) + "\n")
+    return as_nodeset(corner, target)
+
+
 def after_done(code):
     """Control levels that the sequencer leaves after DONE."""
     return code_levels(code, HALF=1, BYP=0, REN=0, AZ=0, STEP=0, STROBE=0)
 
 
 def small_signal(corner, code, temperature=None, tag="ac", sweep=True, measured=tuple(range(CHANNELS)),
-                 frequencies=(100e6,)):
+                 frequencies=(100e6,), nodeset=None):
     """Line currents and each measured channel's input impedance in the state after DONE.
 
     An S-parameter run drives each channel's port alone with the others terminated in 15 Ohm, as a strip drives
     it, from a single operating point, which is kept for the line currents. The impedance seen at a port less the
     coupling capacitor's is the channel's input impedance.
-    Returns the eight line currents and, for each measured channel, a (magnitude, phase) pair at each frequency."""
+    Returns the eight line currents and, for each measured channel, a (magnitude, phase) pair at each frequency.
+    The operating point starts from nodeset where one is given, or else from a supply ramp of its own."""
     levels = after_done(code)
-    nodeset = ramped_state(corner, tag, levels, channels(), temperature)
+    if nodeset is None:
+        nodeset = ramped_state(corner, tag, levels, channels(), temperature)
     parameters = " ".join(f"s_{index + 1}_{index + 1}" for index in measured)
     control = []
     for number, frequency in enumerate(frequencies if sweep else (1e6,)):

@@ -14,6 +14,11 @@ RAMPS = [2e-6, 50e-6]
 # DONE comes 85 clock cycles after reset, 8.5 us, so a run that has not seen it by 12 us has failed
 SEARCH_BOUND = 12e-6
 AFTER_DONE = 0.5e-6
+# Most time steps follow the clock's edges, which the default chgtol of 1e-14 resolves far finer than any figure
+# needs. The looser chgtol alone let the steps between edges grow to 20 ns and moved the largest V_CE by 2 mV, so
+# the step is held to 10 ns.
+CHARGE_TOLERANCE = 1e-12
+MAX_STEP = 10e-9
 
 
 def deck(corner, ramp):
@@ -22,7 +27,7 @@ def deck(corner, ramp):
     The clock starts 50 ns before reset is released. Before that its edges would reach only the sequencer's bridge,
     held by reset, and would cost time steps through the whole ramp."""
     return decks.calibration_top(corner, f"pulsebias supply ramp of {ramp * 1e6:g} us into the calibration", ramp,
-                                 ramp - 50e-9)
+                                 ramp - 50e-9, charge_tolerance=CHARGE_TOLERANCE)
 
 
 def control(corner, ramp, found):
@@ -33,7 +38,7 @@ def control(corner, ramp, found):
         ".control",
         f"save v(done) v(err) {' '.join(f'v(code{bit})' for bit in range(5))} {nodes}",
         f"stop when v(done) > {level}",
-        f"tran 20n {ramp + SEARCH_BOUND} uic",
+        f"tran 20n {ramp + SEARCH_BOUND} 0 {MAX_STEP} uic",
         "let last = length(time) - 1",
         "let done_seen = v(done)[last]",
         "let done_at = time[last]",

@@ -70,3 +70,14 @@ def test_nodeset_frees_a_control_path(tmp_path):
     text = decks.as_nodeset(fake_corner(tmp_path), state, free=("BYP",)).read_text()
     assert "byp" not in text
     assert ".nodeset v(xana.hren) = 2.5" in text and ".nodeset v(xana.rep_in) = 0.82" in text
+
+
+def test_calibration_state_renamed_for_the_frozen_top(tmp_path):
+    state = tmp_path / "tran_end.ic"
+    state.write_text("* Intermediate Transient Solution\n.ic v(xdut.xana.rep_in) = 0.82\n"
+                     ".ic v(xdut.xana.xrep.xq1a.t) = 0.2\n.ic v(xdut.d4) = 1.2\n.ic v(xdut.dec) = 0\n"
+                     ".ic v(xdut.lcode4) = 1.2\n.ic v(clk) = 1.2\n.ic v(code4) = 1.2\n.ic v(bias0) = 1.37\n")
+    text = decks.frozen_state(fake_corner(tmp_path), state).read_text()
+    assert ".nodeset v(xana.rep_in) = 0.82" in text and ".nodeset v(d4) = 1.2" in text
+    assert ".nodeset v(dec) = 0" in text and ".nodeset v(bias0) = 1.37" in text
+    assert "xdut" not in text and "clk" not in text and "code4" not in text and "xq1a.t" not in text

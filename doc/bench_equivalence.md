@@ -17,6 +17,7 @@ An operating point of the frozen top solved from scratch fails at some codes at 
 | later code, step low | the code bits switched from the nearest code already solved (300 ns, steps of 1 ns at most) | operating point |
 | step high | the step edge from the solved low state (300 ns, steps of 1 ns at most) | operating point |
 | after DONE (lines, R_in) | supply ramp as above, with the filter bypass held closed | S-parameter run |
+| after DONE, cal bench | the calibration transient's own end at 22 us, its nodes renamed for the frozen top | S-parameter run |
 | after DONE at another supply (supply bench) | VDDA moved there in 100 ns from the solved state at the corner's supply | the end of that run, 3.5 us after the move with the filter bypass closed, steps of 1 ns at most |
 
 The filter bypass carries no DC current, so holding it closed during the ramp only settles the lines faster; the
@@ -51,6 +52,39 @@ impedance less that of the 1 nF coupling capacitor. The run's own operating poin
 The calibration transient keeps the supply ramp and the sequencer. Its clock starts at 9.05 us, 0.95 us before reset
 is released and at the phase that it would have had from 50 ns, and the run stops at 22 us. Idle power is averaged
 over 21 to 22 us. The frozen-code search for the best code runs at typical alone, where the code row judges it.
+
+## Sequencer transients
+
+The cal bench's transient and the ramp bench's two runs hold the sequencer in d_cosim, and most of their time steps
+follow the bench clock. Each edge drives the 10 fF load on the clock pin, and at ngspice's default chgtol of 1e-14
+the step falls to about 1 ps at the start and at the end of every edge and takes some 30 steps to grow back. A clock cycle with no
+other activity cost about 120 time points, against about 200 in a cycle of the search. Both benches therefore set
+chgtol=1e-12. In the ramp bench that alone let the steps between edges grow to 20 ns and moved the largest V_CE by
+about 2 mV, so its runs also hold the step to 10 ns. In the cal bench the clock stops after 100 cycles, at 19 us,
+which is 0.55 us after DONE. The sequencer does nothing in its done state, and the clock pin draws nothing from
+either supply, so the idle window sees the same circuit.
+
+The S-parameter run of the cal bench starts its operating point from the node voltages at the end of the
+calibration transient, in place of a supply ramp of its own. The sequencer's outputs become the frozen top's
+control nodes, and the clock, reset and read-back nodes are dropped. At typical the line currents and every R_in
+printed the same as from the ramp.
+
+Looser settings were tried on the 2 us ramp run at typical and kept only where the largest V_CE and V_CB stayed
+within 1 mV. The CPU times were taken on a shared machine and vary by about 10 %.
+
+| setting of the 2 us ramp run | largest V_CE (V) | largest V_CB (V) | DONE after the ramp (us) | CPU (s) |
+|---|---|---|---|---|
+| chgtol=1e-15 (reference) | 1.47907 | 1.08277 | 8.45439 | 220 |
+| chgtol=1e-14, steps up to 20 ns (as in the CI run of 901cad1) | 1.47924 | 1.08309 | 8.45456 | 148 |
+| chgtol=3e-14 | 1.47964 | 1.08371 | 8.45430 | 115 |
+| chgtol=1e-13 | 1.48051 | 1.08454 | 8.45435 | 89 |
+| chgtol=1e-12 | 1.48111 | 1.08530 | 8.45438 | 56 |
+| chgtol=1e-12, steps up to 10 ns (this bench) | 1.47927 | 1.08333 | 8.45438 | 68 |
+
+The replica's own transistors, whose largest V_CE and V_CB come from the test steps, move by up to 3.4 mV against
+the CI setting, which itself lies 3.2 mV from the reference there. At typical they stay 0.45 V below the worst device.
+DONE moves by up to 0.2 ns with the time steps near the clock edge, and the tight reference lies as far from the CI
+setting.
 
 ## Checks
 
