@@ -15,8 +15,8 @@ RAMPS = [2e-6, 50e-6]
 SEARCH_BOUND = 12e-6
 AFTER_DONE = 0.5e-6
 # Most time steps follow the clock's edges, which the default chgtol of 1e-14 resolves far finer than any figure
-# needs. The looser chgtol alone let the steps between edges grow to 20 ns and moved the largest V_CE by 2 mV, so
-# the step is held to 10 ns.
+# needs. With the looser chgtol alone the steps between edges grow to 20 ns, which moved the largest V_CE of the
+# 2 us run by 2 mV and the largest V_CB of the 50 us run at fast_cold by 3 mV, so both runs hold them to 10 ns.
 CHARGE_TOLERANCE = 1e-12
 MAX_STEP = 10e-9
 

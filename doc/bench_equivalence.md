@@ -57,10 +57,11 @@ over 21 to 22 us. The frozen-code search for the best code runs at typical alone
 
 The cal bench's transient and the ramp bench's two runs hold the sequencer in d_cosim, and most of their time steps
 follow the bench clock. Each edge drives the 10 fF load on the clock pin, and at ngspice's default chgtol of 1e-14
-the step falls to about 1 ps at the start and at the end of every edge and takes some 30 steps to grow back. A clock cycle with no
-other activity cost about 120 time points, against about 200 in a cycle of the search. Both benches therefore set
-chgtol=1e-12. In the ramp bench that alone let the steps between edges grow to 20 ns and moved the largest V_CE by
-about 2 mV, so its runs also hold the step to 10 ns. In the cal bench the clock stops after 100 cycles, at 19 us,
+the step falls to about 1 ps at the start and at the end of every edge and takes some 30 steps to grow back. A
+clock cycle with no other activity cost about 120 time points, against about 200 in a cycle of the search. Both benches therefore set
+chgtol=1e-12. In the ramp bench that alone let the steps between edges grow to 20 ns, which moved the largest V_CE
+of the 2 us run by about 2 mV at typical and the largest V_CB of the 50 us run by 3 mV at fast_cold against steps of
+10 ns. Both runs therefore hold the step to 10 ns. In the cal bench the clock stops after 100 cycles, at 19 us,
 which is 0.55 us after DONE. The sequencer does nothing in its done state, and the clock pin draws nothing from
 either supply, so the idle window sees the same circuit.
 
@@ -70,12 +71,12 @@ control nodes, and the clock, reset and read-back nodes are dropped. At typical 
 printed the same as from the ramp.
 
 Looser settings were tried on the 2 us ramp run at typical and kept only where the largest V_CE and V_CB stayed
-within 1 mV. The CPU times were taken on a shared machine and vary by about 10 %.
+within 1 mV. The CPU times were taken on a shared machine and vary by up to a quarter.
 
 | setting of the 2 us ramp run | largest V_CE (V) | largest V_CB (V) | DONE after the ramp (us) | CPU (s) |
 |---|---|---|---|---|
 | chgtol=1e-15 (reference) | 1.47907 | 1.08277 | 8.45439 | 220 |
-| chgtol=1e-14, steps up to 20 ns (as in the CI run of 901cad1) | 1.47924 | 1.08309 | 8.45456 | 148 |
+| chgtol=1e-14, steps up to 20 ns (the setting of the CI run of 901cad1) | 1.47924 | 1.08309 | 8.45456 | 148 |
 | chgtol=3e-14 | 1.47964 | 1.08371 | 8.45430 | 115 |
 | chgtol=1e-13 | 1.48051 | 1.08454 | 8.45435 | 89 |
 | chgtol=1e-12 | 1.48111 | 1.08530 | 8.45438 | 56 |
@@ -85,6 +86,25 @@ The replica's own transistors, whose largest V_CE and V_CB come from the test st
 the CI setting, which itself lies 3.2 mV from the reference there. At typical they stay 0.45 V below the worst device.
 DONE moves by up to 0.2 ns with the time steps near the clock edge, and the tight reference lies as far from the CI
 setting.
+
+Both benches were then run at all four corners and compared with the CI run of commit 901cad1:
+
+| figure | typ | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| largest V_CE, CI run (V) | 1.4792 | 1.5809 | 1.3717 | 1.5773 |
+| largest V_CE, this bench (V) | 1.4793 | 1.5805 | 1.3710 | 1.5779 |
+| largest V_CB, CI run (V) | 1.0831 | 1.0004 | 1.0476 | 1.0800 |
+| largest V_CB, this bench (V) | 1.0833 | 1.0004 | 1.0477 | 1.0808 |
+| done_us, CI run | 8.4545 | 8.4553 | 8.4552 | 8.4538 |
+| done_us, this bench | 8.4543 | 8.4551 | 8.4552 | 8.4538 |
+| code, CI run and this bench | 17 | 24 | 27 | 10 |
+| R_in, CI run (Ohm) | 15.07 to 15.13 | 15.07 to 15.13 | 15.00 to 15.06 | 14.91 to 14.97 |
+| R_in, this bench (Ohm) | 15.072 to 15.131 | 15.071 to 15.125 | 15.003 to 15.057 | 14.909 to 14.971 |
+| power_mw, CI run | 0.387 | 0.257 | 0.552 | 0.343 |
+| power_mw, this bench | 0.38708 | 0.25673 | 0.55243 | 0.34316 |
+
+At typical the earlier bench printed power_mw = 0.38709, the same replica X, R_in and phases as this one, and line
+currents at DONE 0.01 uA higher. The best-code search found code 17 with an error of 0 LSB in both.
 
 ## Checks
 
