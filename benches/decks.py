@@ -21,6 +21,8 @@ COUPLING = 1e-9
 # Control edges of the code switch and the supply bench's move
 EDGE_AT = 20e-9
 EDGE_RUN = 300e-9
+# Temperature (C) above which the search switches codes without a transient
+HOT = 100
 SUPPLY_MOVE = 100e-9
 SUPPLY_RUN = 3.5e-6
 SUPPLY_CHECK = 0.5e-6
@@ -335,8 +337,10 @@ def step_states(corner, code, temperature=None, with_channels=True):
     Operating points solved from scratch fail at some codes at -40 C, isothermal or not. So each state is solved
     from node voltages near it: the first code's low state from a supply ramp, a later code's from the end of a short
     transient that switches the code bits from the nearest code already solved, and the high state from the low one
-    with the step's driver and level shifter set as for the other level. An operating point from the nearest code
-    with the changed bits set the same way failed at -40 C."""
+    with the step's driver and level shifter set as for the other level. Above HOT every operating point here goes
+    through gmin stepping, so a later code is solved straight from the nearest one with the changed bits' drivers
+    and level shifters set as for their new levels, which saves the transient's own operating point. Solved that
+    way, a code failed at -40 C."""
     low = code_levels(code, HALF=0, BYP=1, REN=1, AZ=1, STEP=0, STROBE=0)
     high = low | {"STEP": 1}
     loads = channels() if with_channels else line_loads()
@@ -349,7 +353,11 @@ def step_states(corner, code, temperature=None, with_channels=True):
     known = SOLVED.setdefault((corner.folder, temperature, with_channels), {})
 
     # Reach the low state
-    if known:
+    if known and (corner.temp if temperature is None else temperature) > HOT:
+        nearest = min(known, key=lambda solved_code: (abs(solved_code - code), solved_code))
+        changed = tuple(f"D{bit}" for bit in range(5) if (nearest >> bit) & 1 != (code >> bit) & 1)
+        nodeset = as_nodeset(corner, known[nearest], switched=changed)
+    elif known:
         nearest = min(known, key=lambda solved_code: (abs(solved_code - code), solved_code))
         before = code_levels(nearest, **{control: low[control] for control in CONTROLS if not control.startswith("D")})
         waves = {f"D{bit}": edge(corner, before[f"D{bit}"], low[f"D{bit}"]) for bit in range(5)}

@@ -156,10 +156,12 @@ no limit eased. Figures come from the runs named in the last column.
      - serious
      - The settling transients, their retries from a supply ramp and the operating-point fallback are gone. Every
        figure comes from an exact operating point with self-heating on, started from the node voltages of a supply
-       ramp or of a short transient that switches a code or the test step, as the sequencer does. A run that
-       converges only as a transient operating point fails its bench. The supply bench runs its HBTs isothermal,
-       because their self-heating stalls its operating points at -40 C, and its figure is compared with a run with
-       self-heating on at typ.
+       ramp, of a short transient that switches a code, of the calibration transient's end, or of a solved state
+       whose differing controls have their drivers and level shifters set from another control at the new level.
+       A run that converges only as a transient operating point fails its bench. The supply bench runs its HBTs
+       isothermal, because their self-heating stalls its operating points at -40 C, reads each other supply at the
+       end of a 3.5 us hold in one transient a code, and prints the lines' movement over the last 0.5 us of each
+       hold.
      - supply bench (``settle_pct`` under the own row ``supply_settle``, 0.05 %), match, cal and drift benches in the CI run of commit 901cad1; the note on bench equivalence gives the checks.
    * - R6
      - decks.run stopped an ngspice run after a fixed number of minutes, and the fast_cold cal transient ran past its

@@ -14,7 +14,7 @@ An operating point of the frozen top solved from scratch fails at some codes at 
 | state | reached by | then |
 |---|---|---|
 | first code of a replica search, step low | supply ramp with the controls held (2 us ramp, 6 us run, steps of 10 ns at most) | operating point |
-| later code, step low | the code bits switched from the nearest code already solved (300 ns, steps of 1 ns at most) | operating point |
+| later code, step low | the code bits switched from the nearest code already solved (300 ns, steps of 1 ns at most); above 100 C the nearest code's solved state, with the changed bits' drivers and level shifters set for their new levels | operating point |
 | step high | the solved low state, with the step's driver and level shifter set as for the high level | operating point |
 | after DONE (lines, R_in) | supply ramp as above, with the filter bypass held closed | S-parameter run |
 | after DONE, cal bench | the calibration transient's own end at 22 us, its nodes renamed for the frozen top | S-parameter run |

@@ -22,4 +22,8 @@ iterations (2.1 to 2.5 s of CPU), with line currents equal to the last printed d
 The high test-step state is now solved this way from the exact low state, with no 300 ns transient between them.
 
 A code solved from its neighbour with the changed bits set the same way still failed at slow_cold sample 1 (code 23
-to 22), so a code change keeps its 300 ns switching transient.
+to 22), so a code change keeps its 300 ns switching transient at -40 C and 27 C. At slow_hot every operating point
+of the search goes through gmin stepping whatever its start, and the transient's own operating point cost a third
+of that corner's match CPU, so above 100 C a code is solved straight from its neighbour. Eight slow_hot samples run
+that way printed the same crossing, ch_dev_pct and R_in as the CI run of commit 10e218e, at 63 to 103 s of CPU a
+sample against 71 to 187 s.
