@@ -20,6 +20,9 @@ set from another control of the same state that already has the new level: every
 circuit. Rerun by hand from the CI run's own ramp states, the four failing samples converged in about 15 Newton
 iterations (2.1 to 2.5 s of CPU), with line currents equal to the last printed digit where a reference exists.
 The high test-step state is now solved this way from the exact low state, with no 300 ns transient between them.
+In the CI run of commit 10e218e the four slow_cold samples printed their R_in, but typ sample 21's S-parameter run
+failed the same way (it had converged with the bypass path left free, 12.3 s by hand from the same ramp state). It
+stays a listed miss of the match bench's rows.
 
 A code solved from its neighbour with the changed bits set the same way still failed at slow_cold sample 1 (code 23
 to 22), so a code change keeps its 300 ns switching transient at -40 C and 27 C. At slow_hot every operating point

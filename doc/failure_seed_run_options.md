@@ -1,0 +1,17 @@
+# Looser options on the seed runs
+
+## Failure
+The supply ramps that only give an operating point its start cost 10 to 18 s of CPU each, two per mismatch sample.
+Run at reltol 1e-3, or with gmin 1e-10 and trapezoidal integration added, they took 6 to 11 s and the operating
+points that followed converged in 15 to 21 Newton iterations with the same figures. But over 16 match samples
+(signoff sim with --samples 4 at each corner) two ramps stopped with "Timestep too small" at a PTAT pair device,
+slow_cold sample 2 at 1.13 us and fast_cold sample 4 at 1.55 us. The ramp of typ sample 14 stops the same way at the
+header's own options (0.60 us), and passes at several looser ones.
+
+## Cause
+The stall depends on where the time steps fall during the PTAT core's start-up, so any change of options moves it
+to other samples. No setting tried passed every ramp.
+
+## Fix
+The seed runs keep the header's options, which stalled one ramp in 240 in the CI runs of commits 901cad1 and 10e218e.
+typ sample 14 stays a listed miss of the match bench's rows.
