@@ -31,7 +31,8 @@ channel lines carry sixteen times the replica's current.
 ## Results
 
 Every figure below was printed by `signoff run signoff/pulsebias.toml` inside `.ci/run`, run in a clean clone of
-commit 901cad1 on 2026-12-22, except the comparator rows, which `make comparator` printed in the same run. Every
+commit 85ec77a on 2026-12-22, except the comparator rows, which `make comparator` printed on commit 10e218e (CI does not
+run the comparator bench, because no row judges it, and its cells are the same in both commits). Every
 bench simulates the drawn core from its extraction (capacitance only, fingers joined) and the other blocks from their
 schematics with estimated wire loads. The four corners are those of the locked limits: typ (tt, 2.5 V, 27 C),
 slow_cold and slow_hot (ss, 2.25 V, -40 and 125 C, passives and HBTs wcs) and fast_cold (ff, 2.75 V, -40 C, bcs).
@@ -47,15 +48,15 @@ slow_cold and slow_hot (ss, 2.25 V, -40 and 125 C, passives and HBTs wcs) and fa
 | replica X with -20 / +20 uA test current, lowest over the search (V) | in its window | 1.476 / 1.353 | 1.637 / 1.531 | 1.250 / 1.097 | 1.621 / 1.513 |
 | PTAT core settling after the ramp (us) | at most 5 | 0.0 | 0.0 | 0.0 | 0.0 |
 | R_in change from -40 to 125 C, 27 C code frozen (%) | at most 8, typ | 2.44 | | | |
-| line current change from 2.25 to 2.75 V, codes 0, 16 and 31 frozen (%) | at most 2 | 0.120 to 0.253 | 0.161 to 0.325 | 0.322 to 0.634 | 0.063 to 0.134 |
-| largest line movement over the last 0.5 us of a supply move (%) | at most 0.05 (own row) | 0.0006 | 0.0008 to 0.0010 | 0.0022 to 0.0026 | 0.0000 to 0.0001 |
-| largest V_CE of any npn13G2 over 2 us and 50 us ramps (V) | at most 1.6 (own row) | 1.479 | 1.581 | 1.372 | 1.577 |
-| largest V_CB of any npn13G2 over 2 us and 50 us ramps (V) | at most 5.1 (own row) | 1.083 | 1.000 | 1.048 | 1.080 |
+| line current change from 2.25 to 2.75 V, codes 0, 16 and 31 frozen (%) | at most 2 | 0.120 to 0.253 | 0.161 to 0.325 | 0.321 to 0.633 | 0.063 to 0.134 |
+| largest line movement over the last 0.5 us of each hold at a moved supply (%) | at most 0.05 (own row) | 0.0005 to 0.0006 | 0.0008 to 0.0010 | 0.0021 to 0.0023 | 0.0000 |
+| largest V_CE of any npn13G2 over 2 us and 50 us ramps (V) | at most 1.6 (own row) | 1.479 | 1.581 | 1.371 | 1.578 |
+| largest V_CB of any npn13G2 over 2 us and 50 us ramps (V) | at most 5.1 (own row) | 1.083 | 1.000 | 1.048 | 1.081 |
 | smallest phase margin of every loop (deg) | at least 45 | 72.3 | 72.5 | 74.8 | 62.4 |
-| channel 0 against the mean of eight, sigma over the typical mismatch samples (29 printed) (%) | at most 1 | 0.158 | | | |
-| codes found over 30 mismatch samples | 1 to 30 (stretch) | 12 to 21 | 18 to 29 | 21 to 31 | 5 to 14 |
+| channel 0 against the mean of eight, sigma over the typical mismatch samples (28 printed) (%) | at most 1 | 0.159 | | | |
+| codes found over the mismatch samples (30 a corner, 3 printed none) | 1 to 30 (stretch) | 12 to 21 | 18 to 29 | 21 to 31 | 5 to 14 |
 | R_in of every channel at each sample's own code (Ohm) | 13.5 to 16.5 (own row) | 14.78 to 15.46 | 14.70 to 15.44 | 14.71 to 15.46 | 14.56 to 15.59 |
-| line current at each sample's exact crossing, sigma over the samples (%) | | 0.84 | 0.90 | 0.77 | 0.94 |
+| line current at each sample's exact crossing, sigma over the samples (%) | | 0.80 | 0.91 | 0.77 | 0.94 |
 | comparator offset after auto-zero, three-sigma pair offsets (uV) | | 13.5 | 11.1 | 15.8 | 13.5 |
 | comparator input-referred noise, estimate from .noise plus kT/C (uV rms) | below 75 | 48.1 | 40.5 | 56.7 | 42.1 |
 
@@ -65,7 +66,13 @@ reaches 99 % of its current before the ramp ends prints a settling time of 0. Th
 with process, supply, temperature and passives pulled apart, and the note Comparator offset over mismatch samples
 gives the comparator's offset over 30 samples.
 
-Two rows stay open in that run because the match bench printed no figure at some samples: R_in is missing at 6 of 120 samples (four at slow_cold, where the S-parameter run's operating point did not converge, one at slow_hot and one at typ, whose runs stopped on a time step), and the typical channel-matching sigma comes from 29 of its 30 samples. Every sample that printed lies inside the 5 % stretch. One slow_hot sample ended at code 31, so the samples_code stretch is missed there. The run took about 44 minutes on 8 cores and 289 minutes of ngspice CPU, over the 30 minutes and 150 CPU minutes that CI aims at; the match bench took 204 of them.
+Two rows stay open in that run because the match bench printed no figure at some samples: R_in is missing at 3 of 120
+samples (typ sample 14, whose supply ramp stops on a time step, typ sample 21, whose S-parameter run finds no operating
+point, and slow_hot sample 20, whose search found no operating point at code 31), and the typical channel-matching
+sigma comes from 28 of its 30 samples. Every sample that printed lies inside the 5 % stretch. One slow_hot sample
+ended at code 31, so the samples_code stretch is missed there. The run took 23 minutes on 8 cores and 148.6 minutes of
+ngspice CPU, within the 30 minutes and 150 CPU minutes that CI aims at. The match bench took 127 of them (59.6 s a
+sample on average at typ, 47.9 at slow_cold, 94.0 at slow_hot and 51.9 at fast_cold).
 
 The Python model, the logic bench, the reset test and the OpenROAD flow are not built yet, so their rows are open.
 `signoff/pending` lists them and every other open item with its reason, and CI prints it. The sign-off's verdict is
@@ -82,7 +89,8 @@ make test    # the project's short tests, then the whole sign-off
 
 `make cal TEMP=125 CORNER=slow` runs one calibration at a process corner (typ, slow or fast, with its supply and
 passives) and any temperature. `make drift` freezes the 27 C code and sweeps -40 to 125 C. `make comparator`
-prints the comparator's decisions, offset and noise estimate at every corner. `make startup`,
+prints the comparator's decisions, offset and noise estimate at every corner (no row judges them, so CI does not run
+it). `make startup`,
 `make supply`, `make match` and `make loops` run one bench at the corner given by `CORNER` (typ, slow_cold, slow_hot or
 fast_cold). `make tables` writes the gm/ID tables of the sg13_hv devices and the current-density table of npn13G2 into
 `build/tables` from the sweeps in `sizing/`. `make layout` draws the core, extracts it and joins its fingers for the

@@ -29,4 +29,6 @@ to 22), so a code change keeps its 300 ns switching transient at -40 C and 27 C.
 of the search goes through gmin stepping whatever its start, and the transient's own operating point cost a third
 of that corner's match CPU, so above 100 C a code is solved straight from its neighbour. Eight slow_hot samples run
 that way printed the same crossing, ch_dev_pct and R_in as the CI run of commit 10e218e, at 63 to 103 s of CPU a
-sample against 71 to 187 s.
+sample against 71 to 187 s. In the CI run of commit 85ec77a one code solved this way did not converge (slow_hot sample 20,
+code 31 from code 30), and that sample stays a listed miss. The change took the whole run's ngspice CPU from 156.4 to
+148.6 minutes.
