@@ -353,12 +353,11 @@ def step_states(corner, code, temperature=None, with_channels=True):
     known = SOLVED.setdefault((corner.folder, temperature, with_channels), {})
 
     # Reach the low state
+    nearest = min(known, key=lambda solved_code: (abs(solved_code - code), solved_code)) if known else None
     if known and (corner.temp if temperature is None else temperature) > HOT:
-        nearest = min(known, key=lambda solved_code: (abs(solved_code - code), solved_code))
         changed = tuple(f"D{bit}" for bit in range(5) if (nearest >> bit) & 1 != (code >> bit) & 1)
         nodeset = as_nodeset(corner, known[nearest], switched=changed)
     elif known:
-        nearest = min(known, key=lambda solved_code: (abs(solved_code - code), solved_code))
         before = code_levels(nearest, **{control: low[control] for control in CONTROLS if not control.startswith("D")})
         waves = {f"D{bit}": edge(corner, before[f"D{bit}"], low[f"D{bit}"]) for bit in range(5)}
         reached = corner.folder / f"{name}_reached.ic"
@@ -428,9 +427,9 @@ def as_nodeset(corner, state, switched=()):
     for control in (control.lower() for control in switched):
         if control not in voltages:
             raise MeasureError(f"{state} holds no level for {control}")
-        level = float(voltages[control]) < corner.vddd / 2
+        rising = float(voltages[control]) < corner.vddd / 2
         donor = next((other.lower() for other in CONTROLS if other.lower() not in changing and other.lower() in voltages
-                      and (float(voltages[other.lower()]) > corner.vddd / 2) == level), None)
+                      and (float(voltages[other.lower()]) > corner.vddd / 2) == rising), None)
         if donor is None:
             raise MeasureError(f"{state} holds no control at the level that {control} takes")
         for node, value in voltages.items():
