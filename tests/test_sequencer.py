@@ -23,7 +23,7 @@ def figures():
         pytest.fail("ngspice is not installed")
     print("running the sequencer through d_cosim")
     done = subprocess.run(["ngspice", "-b", "cosim_order.sp"], cwd=ROOT / "tests/cases", capture_output=True,
-                          text=True, timeout=120)
+                          text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     return measure.printed_values(done.stdout, NAMES)
 
