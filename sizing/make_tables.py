@@ -29,7 +29,7 @@ def run_sweep(deck, folder, temperature):
     osdi = sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
     init.write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in osdi))
     done = subprocess.run(["ngspice", "-b", wrapper.name], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)}, timeout=600)
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
     if done.returncode != 0 or re.search(r"(?m)^Error", done.stdout + done.stderr):
         sys.exit(f"ngspice failed on {deck.name}; see {folder}")
     return done.stdout
