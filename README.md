@@ -31,7 +31,7 @@ channel lines carry sixteen times the replica's current.
 ## Results
 
 Every figure below was printed by `signoff run signoff/pulsebias.toml` inside `.ci/run`, run in a clean clone of
-commit 85ec77a on 2026-12-22, except the comparator rows, which `make comparator` printed on commit 10e218e (CI does not
+commit 71c2fe9 on 2026-12-22, except the comparator rows, which `make comparator` printed on commit 10e218e (CI does not
 run the comparator bench, because no row judges it, and its cells are the same in both commits). Every
 bench simulates the drawn core from its extraction (capacitance only, fingers joined) and the other blocks from their
 schematics with estimated wire loads. The four corners are those of the locked limits: typ (tt, 2.5 V, 27 C),
@@ -70,9 +70,9 @@ Two rows stay open in that run because the match bench printed no figure at some
 samples (typ sample 14, whose supply ramp stops on a time step, typ sample 21, whose S-parameter run finds no operating
 point, and slow_hot sample 20, whose search found no operating point at code 31), and the typical channel-matching
 sigma comes from 28 of its 30 samples. Every sample that printed lies inside the 5 % stretch. One slow_hot sample
-ended at code 31, so the samples_code stretch is missed there. The run took 23 minutes on 8 cores and 148.6 minutes of
-ngspice CPU, within the 30 minutes and 150 CPU minutes that CI aims at. The match bench took 127 of them (59.6 s a
-sample on average at typ, 47.9 at slow_cold, 94.0 at slow_hot and 51.9 at fast_cold).
+ended at code 31, so the samples_code stretch is missed there. The run took 22 minutes on 8 cores and 138.0 minutes of
+ngspice CPU, within the 30 minutes and 150 CPU minutes that CI aims at. The match bench took 116 of them (50.4 s a
+sample on average at typ, 44.5 at slow_cold, 91.5 at slow_hot and 45.5 at fast_cold).
 
 The Python model, the logic bench, the reset test and the OpenROAD flow are not built yet, so their rows are open.
 `signoff/pending` lists them and every other open item with its reason, and CI prints it. The sign-off's verdict is
