@@ -190,8 +190,8 @@ let i_line_code0_ua = i_line_code0_ua*scale
 let i_line_code16_ua = i_line_code16_ua*scale
 let i_line_code31_ua = i_line_code31_ua*scale
 let code_step_ua = (i_line_code31_ua - i_line_code0_ua)/31
-let ctat_share_ua = i_line_code0_ua - 47*code_step_ua
-let units_code16 = 47 + 31*(i_line_code16_ua - i_line_code0_ua)/(i_line_code31_ua - i_line_code0_ua)
+let ctat_share_ua = i_line_code0_ua - 46*code_step_ua
+let units_code16 = 46 + 31*(i_line_code16_ua - i_line_code0_ua)/(i_line_code31_ua - i_line_code0_ua)
 let code_step_pct = 100*code_step_ua/(i_line_code16_ua - ctat_share_ua)
 let supply_change_pct = 100*(i_line_275-i_line_225)/(i_line_code16_ua*1e-6)
 print i_line0_ua i_line1_ua i_line2_ua i_line3_ua i_line4_ua i_line5_ua i_line6_ua i_line7_ua

@@ -162,15 +162,16 @@ foreach scale 0.75 0.8 0.85 0.9 0.95 1.0 1.05 1.1 1.15 1.2 1.25
   set rep_prev = "$rep16"
 end
 
-* convert each crossing to a code, from line = I_ptat (47 + code) / 63 + I_ctat
+* convert each crossing to a code, from line = I_ptat (46 + code) / 59.85 + I_ctat
+* I_ptat is 63 units of I_P/20, or 59.85 of the DAC's I_P/19
 if $cross_ch > 0
-  let code_channel = 63 * ($cross_ch - $ictat) / $iptat - 47
+  let code_channel = 59.85 * ($cross_ch - $ictat) / $iptat - 46
   echo code_channel = $&code_channel
 else
   echo error: channel R_in does not cross 15 Ohm within 0.75 to 1.25 of the line
 end
 if $cross_rep > 0
-  let code_replica = 63 * ($cross_rep - $ictat) / $iptat - 47
+  let code_replica = 59.85 * ($cross_rep - $ictat) / $iptat - 46
   echo code_replica = $&code_replica
 else
   echo error: replica R_in does not cross 240 Ohm within 0.75 to 1.25 of the line

@@ -10,7 +10,7 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 # The search starts near each corner's nominal code, which saves runs and does not change the code found
-FIRST_GUESS = {"typ": 16, "slow_cold": 23, "slow_hot": 25, "fast_cold": 9}
+FIRST_GUESS = {"typ": 15, "slow_cold": 22, "slow_hot": 24, "fast_cold": 8}
 SLOPE = -145e-6
 
 

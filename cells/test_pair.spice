@@ -9,7 +9,7 @@ XNO PNG REN_B VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 * source reference
 * A PTAT copy of I_P and the CTAT copy from ctat_ref add to about 20 uA. A step derived from I_P
 * alone reaches 26 uA at slow_hot, which starves the replica's X diode in the high state.
-XNP TPG PNG VSS VSS sg13_hv_nmos w=14u l=5u ng=14 $ 0.7 I_P in units of the DAC diode
+XNP TPG PNG VSS VSS sg13_hv_nmos w=14u l=5u ng=14 $ 14 units of the DAC diode's 19, 0.74 I_P
 XSC TPG REN ICT VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XPD TPG TPG VDDA VDDA sg13_hv_pmos w=20u l=2u ng=4
 XPO TPG REN VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1
@@ -36,7 +36,7 @@ XSZ1 KZ STEP_B ZQ VSS sg13_hv_nmos w=10u l=0.45u ng=2
 XSZ2 KZ STEP VDDA VSS sg13_hv_nmos w=10u l=0.45u ng=2
 
 * comparator bias
-XNC IBCMP PNG VSS VSS sg13_hv_nmos w=20u l=5u ng=4 $ I_P, 10 uA
+XNC IBCMP PNG VSS VSS sg13_hv_nmos w=20u l=5u ng=4 $ 20 units of the DAC diode's 19, 10.5 uA
 
 * wire loads
 CwR REP_IN VSS 20f

@@ -2,12 +2,13 @@
 .subckt trim_dac NB D0 D1 D2 D3 D4 HALF VCN IREF IREFR VSS
 
 * reference diode
-* I_P in 20 units of 1u/5u, so a unit carries I_P/20
-XND NB NB VSS VSS sg13_hv_nmos w=20u l=5u ng=20
+* I_P in 19 units of 1u/5u, so a unit carries I_P/19
+; 19 units with a fixed part of 46 place the corners' mean codes about code 16
+XND NB NB VSS VSS sg13_hv_nmos w=19u l=5u ng=19
 
 * channel array
 * switches scale with the legs to keep the same drop a unit
-XNCF UC NB VSS VSS sg13_hv_nmos w=47u l=5u ng=47
+XNCF UC NB VSS VSS sg13_hv_nmos w=46u l=5u ng=46
 XNC0 LC0 NB VSS VSS sg13_hv_nmos w=1u l=5u ng=1
 XSC0 LC0 D0 UC VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XNC1 LC1 NB VSS VSS sg13_hv_nmos w=2u l=5u ng=2
@@ -23,10 +24,10 @@ XSCH LCH HALF UC VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * sum cascode
 * The cascode holds the legs' drains steady while VDDA moves the reference node
-XKC IREF VCN UC VSS sg13_hv_nmos w=80u l=1u ng=8 $ wide, so the legs keep 0.4 V at 125 C
+XKC IREF VCN UC VSS sg13_hv_nmos w=80u l=1u ng=8 $ wide, so the legs keep 90 mV above saturation at code 31 and 125 C
 
 * replica copy array
-XNRF UR NB VSS VSS sg13_hv_nmos w=47u l=5u ng=47
+XNRF UR NB VSS VSS sg13_hv_nmos w=46u l=5u ng=46
 XNR0 LR0 NB VSS VSS sg13_hv_nmos w=1u l=5u ng=1
 XSR0 LR0 D0 UR VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XNR1 LR1 NB VSS VSS sg13_hv_nmos w=2u l=5u ng=2

@@ -12,7 +12,7 @@ channel lines carry sixteen times the replica's current.
               |                                                            |
    +----------+-----------+     I_P      +-----------+   I_REF   +---------+----------+
    | ptat_core  (ΔVBE/R,  |------------->| trim_dac  |---------->| dist_mirror        |==> BIAS0..BIAS7
-   | own start-up)        |              | 47+code   |   + CTAT  | 64 units a channel |    (to channel X)
+   | own start-up)        |              | 46+code   |   + CTAT  | 64 units a channel |    (to channel X)
    +----------------------+              | + half    |<--+       | 4 units, own ref   |--> replica X
               |  I_P                     +-----------+   |       +--------------------+
               v                             ^  D[4:0]    | ctat_ref (V_BE/R)
