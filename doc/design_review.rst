@@ -238,3 +238,105 @@ The review did not run the whole circuit, extraction, HBT or passive mismatch, o
      - minor
      - XMQO is split in two halves above and below the references in the middle column, so it shares the centroid, and VDDA is a TopMetal1 and TopMetal2 mesh (worst output drop 36 uV).
      - ``make layout`` source-path report
+
+Review of the re-centred trim range
+-----------------------------------
+
+The nominal codes ran 10 (fast_cold) to 27 (slow_hot) in the CI run of commit 71c2fe9, about three codes above the
+range's middle, and slow_hot sample 25 ended at code 31. The changed plan moves the DAC's reference diode XND from
+20 to 19 units and the fixed part of both arrays from 47 to 46 units, so the DAC current is (I_P/19)(46 + code) and
+a sample's exact crossing x becomes 0.95 x - 1.35. It was reviewed before it was designed, from the specification
+and the changed plan. The review also read the cells that share NB (casc_bias, test_pair), the sequencer, the match
+and bias-chain benches and the log of that CI run. It ran a reduced deck of the bias group (schematic cells, ideal
+bit drivers, 12 us transients with the controls held) with the old and the new sizes at six process, supply and
+temperature combinations and codes 0, 15, 16 and 31, and used its figures only as differences. Margins, matching and
+the comparator's step were calculated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Case worked
+     - Severity
+     - Outcome
+     - Covered by
+   * - D1
+     - The mapping x' = 0.95 x - 1.35. The CTAT copy at the references comes from its own PTAT branch, not from NB,
+       and was the same with both sizes. A fit of the simulated DAC sum gave 0.9501 to 0.9509 and -1.340 to -1.349
+       codes at all six combinations.
+     - sound
+     - Holds to about 0.01 code. The cal bench at typ found code 15 at an exact crossing of 15.241, where the
+       mapping gave 15.26.
+     - cal bench, ``code`` and ``code_error_lsb``
+   * - D2
+     - The margins to the end codes on the new scale, from the crossings of 118 samples. The least are 2.55 codes at
+       fast_cold and 2.61 codes at slow_hot, and the corners' means keep 3.3 sigma at the top and 4.0 at the bottom.
+     - sound
+     - Holds.
+     - match bench, ``samples_code`` at the four corners
+   * - D3
+     - slow_hot sample 20 printed no crossing. If its crossing were above about 34, it would still need code 31.
+     - serious
+     - Its step difference was +18.0 uV at code 30 and +115.8 uV at code 29 in that CI run, so its crossing is
+       about 30.2, or 27.3 on the new scale.
+     - match bench, slow_hot sample 20
+   * - D4
+     - Span and step. The DAC steps 1.63 % of its middle value over +-25.2 %, as the specification's DAC asks. The
+       CTAT share dilutes the step in the line to 1.17 to 1.37 %, so half a code is within the budget's 0.8 %. The
+       comparator's code step grows from about 150 to 160 uV.
+     - sound
+     - Holds.
+     - bias_chain bench (code step), cal bench (``code_error_lsb``)
+   * - D5
+     - Headroom at code 31 with the half-unit leg. NB rises 5 to 9 mV, and at 125 C the legs keep 91 mV (87 mV for
+       the half leg) above saturation, 8 mV less than before. The sum cascodes keep at least 0.52 V at ss, 2.25 V
+       and -40 C. The cell's comment that the legs keep 0.4 V at 125 C was already untrue at code 31.
+     - minor
+     - Holds. The comment now gives the margin above saturation.
+     - cal and ramp benches at the four corners
+   * - D6
+     - Codes 0, 16 and 31 now carry up to 3.3 % more line current, so the channel output device loses 6 mV of
+       margin and the supply row's change at slow_hot grows from about 0.63 % to about 0.73 %.
+     - minor
+     - Holds against the specification's 2 %.
+     - supply bench, ``supply`` and ``supply_settle``
+   * - D7
+     - NB also biases the VCAS buffer's tail and loads, the VBPC follower, the test step's PTAT copy and the
+       comparator's bias, which all carry 5.3 % more. The test step rises from 20.02 to 20.39 uA at typ and the
+       comparator bias from 10.9 to 11.5 uA. The plan had said that nothing else changes.
+     - wrong in the plan, small in effect
+     - Accepted. The step difference cancels the step's size to first order. The cells' comments give the new
+       currents.
+     - loops bench (``pm_deg_vcas``, ``pm_deg_vcasr``), cal bench (``rep_x_low_v``, ``rep_x_high_v``)
+   * - D8
+     - Matching of the line-to-replica ratio. The sigma of the two arrays' ratio stays 0.42 % at typ. XND's own
+       mismatch is common to both arrays and is trimmed out.
+     - sound
+     - Holds.
+     - match bench, line at each sample's crossing and ``sample_r_in``
+   * - D9
+     - A step from code 15 to 16 settles within 1 % of a code in 224 ns in the replica and 1.37 us in the lines,
+       the same with both sizes.
+     - sound
+     - Holds.
+     - cal bench (lines at DONE against the end)
+   * - D10
+     - DONE time, start-up, drift and power. DONE is counted in cycles. The calibrated DAC current is unchanged and
+       proportional to I_P. Power after DONE rises by about 4 uW.
+     - sound
+     - Holds. The cal bench at typ gave 0.391 mW.
+     - cal bench (``done_us``, ``power_mw``), startup and drift benches
+   * - D11
+     - The front and bias-chain benches and two cell comments encode the old 47 and 20 units, and the match bench
+       starts its search at the old nominal codes.
+     - minor
+     - Changed with the cell.
+     - front and bias_chain benches
+   * - D12
+     - Other sizes with the same numbers: a fixed part of 49 (least margin 1.69 codes), a diode of 19 units alone
+       (1.55), 19.5 units (1.65), a fixed part of 46.5 (2.05) and a diode of 18.5 with 44.5 (2.75, but a 1.67 % step
+       and +-25.8 %).
+     - sound
+     - The plan's sizes give the largest balanced margins within the specification's DAC.
+     - match bench, ``samples_code``

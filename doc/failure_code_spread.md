@@ -17,6 +17,15 @@ The tail XMT is unchanged. DAC legs at four times their area were tried as well 
 The amplifier's area is nine times larger, so its offset should fall to about a third. The loops bench gives the PTAT loop 74.0, 75.8, 76.7 and 72.4 degrees at typ, slow_cold, slow_hot and fast_cold. The startup bench settles within its limit at all four corners (settle_us 0), with I_P at 9.99 uA at typ.
 
 ## Where the codes sit
-The nominal codes with the enlarged amplifier (and the larger DAC legs, since undone) were 9 at fast_cold, 16 at typ, 23 at slow_cold and 25 at slow_hot. typ and slow_hot come from the cal bench (crossings 16.78 and 25.71, code_error_lsb 0 at both), and fast_cold and slow_cold from the ramp bench's calibrations. The corners span 9 to 25, whose middle is 17, 1.5 codes above the middle of the range. A sample therefore has 5 codes of room above slow_hot and 8 below fast_cold.
+With the enlarged amplifier the nominal codes were 10 at fast_cold, 17 at typ, 24 at slow_cold and 27 at slow_hot in
+the CI run of commit 71c2fe9, and the samples' codes ran 5 to 31. Their middle sat three codes above the range's.
 
-Centring the corners would take about 1.5 more units in the DAC's fixed part (47 to 48.5 units, three half-units), which moves every code down by 1.5 and leaves about 6.5 codes on each side. That is a change of the DAC's range and was not made. The match bench (samples_code) was not rerun with the new sizes.
+The DAC's reference diode XND was then cut from 20 to 19 units and the fixed part of both arrays from 47 to 46 units,
+so a unit carries I_P/19 and the DAC current is (I_P/19)(46 + code). A sample's exact crossing x moves to
+0.95 x - 1.35, which puts the means of fast_cold and slow_hot about code 16, and one code stays near 1.6 % of the
+middle value. The change was reviewed first (see the design review, section on the re-centred trim range).
+
+After the change (commit 85bcd97) the cal bench at typ found code 15 (exact crossing 15.241, code error 0, R_in 15.01 to 15.07 Ohm,
+power 0.391 mW), and the match bench's 30 slow_hot samples found codes 19 to 28, where they had found 21 to 31
+(signoff sim of each bench at one corner). slow_hot sample 1 printed its code but no R_in,
+because its S-parameter run found no operating point.
