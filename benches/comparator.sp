@@ -60,8 +60,8 @@ CwCLK CLK 0 20f
 ; spare shifter output loaded like a control line to the bias blocks' switches
 CLOAD CLK_B 0 300f
 XDUT INP INN OUTP OUTN AZ AZ_B IBIAS VDDA 0 comp_preamp
-; deliberate latch offset, three sigma of the kit's mismatch for the latch input pair (32 um2)
-VLOS OUTP LATP dc 5.2m
+; deliberate latch offset, three sigma of the kit's threshold mismatch for the latch input pair (64 um2)
+VLOS OUTP LATP dc 3.7m
 XSA LATP OUTN CLK Q Q_B VDDA 0 strongarm
 XLD Q DEC VDDD 0 level_down
 CwDEC DEC 0 5f
@@ -83,7 +83,7 @@ option rshunt=1e12
 save v(dec) v(clk) v(clk_b) v(ckd) v(outp) v(outn) v(tk) v(vddd) v(vdda) i(vdda) i(vddd) v(xdut.g2p) v(xdut.g2n)
 
 * unbalance both input pairs by three sigma of the kit's threshold mismatch (7 mV um)
-alter @n.xdut.xm1p.nsg13_hv_nmos[delvto] = 4.4e-3
+alter @n.xdut.xm1p.nsg13_hv_nmos[delvto] = 2.2e-3
 alter @n.xdut.xm2p.nsg13_hv_nmos[delvto] = 6.3e-3
 
 * run three decisions at -75, +75 and -75 uV

@@ -17,7 +17,7 @@ XMT2 T2 NTAIL VSS VSS sg13_hv_nmos w=128u l=1u ng=16
 ; and VCM sits 0.25 V higher for the latch inputs. The branch runs at 20 uA because VB
 ; alone charges the 18 pF of gate nodes when the bias turns on.
 XRC VCM VB VSS rppd w=1u l=48u b=0
-XMVB VB VB VS VSS sg13_hv_nmos w=50u l=0.45u ng=5
+XMVB VB VB VS VSS sg13_hv_nmos w=100u l=0.9u ng=10
 XRS VS VSS VSS rppd w=1u l=48u b=0
 XCVCM VCM VSS cap_cmim w=18u l=18u
 
@@ -41,8 +41,10 @@ CwG1P G1P VSS 15f
 CwG1N G1N VSS 15f
 
 * stage 1, gm/ID near 22, cascoded against the Miller load
-XM1P D1N G1P T1 VSS sg13_hv_nmos w=100u l=0.45u ng=10
-XM1N D1P G1N T1 VSS sg13_hv_nmos w=100u l=0.45u ng=10
+; the pair is 0.9 um long because the test step lifts T1 and shortens its drain-source voltage,
+; and at 0.45 um the mismatch in the two devices' output conductance turned that into 12 uV sigma
+XM1P D1N G1P T1 VSS sg13_hv_nmos w=200u l=0.9u ng=20
+XM1N D1P G1N T1 VSS sg13_hv_nmos w=200u l=0.9u ng=20
 XMC1P O1N VCAS D1N VSS sg13_hv_nmos w=50u l=0.45u ng=5
 XMC1N O1P VCAS D1P VSS sg13_hv_nmos w=50u l=0.45u ng=5
 XR1P VDDA O1N VSS rppd w=1u l=137u b=0
@@ -79,9 +81,11 @@ CwOUTP OUTP VSS 5f
 CwOUTN OUTN VSS 5f
 
 * auto-zero switches
-XS1PN G1P AZ VB VSS sg13_hv_nmos w=4u l=0.45u
+; the first stage's NMOS switches are kept narrow because their charge mismatch lands on the
+; input unattenuated
+XS1PN G1P AZ VB VSS sg13_hv_nmos w=1u l=0.45u
 XS1PP G1P AZ_B VB VDDA sg13_hv_pmos w=8u l=0.45u ng=2
-XS1NN G1N AZ VB VSS sg13_hv_nmos w=4u l=0.45u
+XS1NN G1N AZ VB VSS sg13_hv_nmos w=1u l=0.45u
 XS1NP G1N AZ_B VB VDDA sg13_hv_pmos w=8u l=0.45u ng=2
 XS2PN G2P AZ VB VSS sg13_hv_nmos w=1u l=0.45u
 XS2PP G2P AZ_B VB VDDA sg13_hv_pmos w=2u l=0.45u

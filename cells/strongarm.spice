@@ -3,8 +3,9 @@
 
 * clocked tail and input pair
 XMT TAIL CLK VSS VSS sg13_hv_nmos w=16u l=0.45u ng=4
-XM1 XP INP TAIL VSS sg13_hv_nmos w=64u l=0.5u ng=16
-XM2 XN INN TAIL VSS sg13_hv_nmos w=64u l=0.5u ng=16
+; 1 um long, so the pair's current-factor mismatch at its large overdrive stays small
+XM1 XP INP TAIL VSS sg13_hv_nmos w=64u l=1u ng=16
+XM2 XN INN TAIL VSS sg13_hv_nmos w=64u l=1u ng=16
 
 * cross-coupled pair
 XM3 DA DB XP VSS sg13_hv_nmos w=2u l=0.45u
