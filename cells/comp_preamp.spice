@@ -40,7 +40,7 @@ XCIN2 INN G1N cap_cmim w=51.6u l=51.6u
 CwG1P G1P VSS 15f
 CwG1N G1N VSS 15f
 
-* stage 1, gm/ID near 22, cascoded against the Miller load
+* stage 1, gm/ID near 20, cascoded against the Miller load
 ; the pair is 0.9 um long because the test step lifts T1 and shortens its drain-source voltage,
 ; and at 0.45 um the mismatch in the two devices' output conductance turned that into 12 uV sigma
 XM1P D1N G1P T1 VSS sg13_hv_nmos w=200u l=0.9u ng=20

@@ -31,8 +31,9 @@ channel lines carry sixteen times the replica's current.
 ## Results
 
 Every figure below was printed by `signoff run signoff/pulsebias.toml` inside `.ci/run`, run in a clean clone of
-commit 71c2fe9 on 2026-12-22, except the comparator rows, which `make comparator` printed on commit 10e218e (CI does not
-run the comparator bench, because no row judges it, and its cells are the same in both commits). Every
+commit 71c2fe9 on 2026-12-22, except the comparator rows, which `make comparator` printed on commit 0529885 (CI does not
+run the comparator bench, because no row judges it). That commit resized the comparator for a smaller offset, so the
+other rows still come from the comparator of 71c2fe9. Every
 bench simulates the drawn core from its extraction (capacitance only, fingers joined) and the other blocks from their
 schematics with estimated wire loads. The four corners are those of the locked limits: typ (tt, 2.5 V, 27 C),
 slow_cold and slow_hot (ss, 2.25 V, -40 and 125 C, passives and HBTs wcs) and fast_cold (ff, 2.75 V, -40 C, bcs).
@@ -57,8 +58,8 @@ slow_cold and slow_hot (ss, 2.25 V, -40 and 125 C, passives and HBTs wcs) and fa
 | codes found over the mismatch samples (30 a corner, 3 printed none) | 1 to 30 (stretch) | 12 to 21 | 18 to 29 | 21 to 31 | 5 to 14 |
 | R_in of every channel at each sample's own code (Ohm) | 13.5 to 16.5 (own row) | 14.78 to 15.46 | 14.70 to 15.44 | 14.71 to 15.46 | 14.56 to 15.59 |
 | line current at each sample's exact crossing, sigma over the samples (%) | | 0.80 | 0.91 | 0.77 | 0.94 |
-| comparator offset after auto-zero, three-sigma pair offsets (uV) | | 13.5 | 11.1 | 15.8 | 13.5 |
-| comparator input-referred noise, estimate from .noise plus kT/C (uV rms) | below 75 | 48.1 | 40.5 | 56.7 | 42.1 |
+| comparator offset after auto-zero, three-sigma pair offsets (uV) | | 7.6 | 5.3 | 8.8 | 7.6 |
+| comparator input-referred noise, estimate from .noise plus kT/C (uV rms) | below 75 | 47.2 | 39.8 | 55.5 | 41.5 |
 
 The drawn core (`signoff run signoff/core.toml` in the same run) passes DRC, LVS and extraction, settles within its
 start-up limit at the four corners on the extracted netlist, and LVS catches its planted fault. A PTAT core that
