@@ -15,8 +15,8 @@ CLOCK_START = 9.05e-6
 # The clock stops at 19 us, after DONE, because its edges cost time steps through the idle window
 CLOCK_CYCLES = 100
 # Most time steps of the run follow the clock's edges, which the default chgtol of 1e-14 resolves far finer
-# than any figure needs
-CHARGE_TOLERANCE = 1e-12
+# than any figure needs. At 1e-12 and 5e-13 the fast_cold run stalled at 3.7 and 5.1 us, during the ramp.
+CHARGE_TOLERANCE = 3e-13
 STOP = 22e-6
 IDLE_WINDOW = (21e-6, 22e-6)
 AGREEMENT = 0.01

@@ -12,7 +12,7 @@ from measure import MeasureError  # noqa: E402
 CODES = (0, 16, 31)
 SUPPLIES = (2.25, 2.375, 2.5, 2.625, 2.75)
 # Code whose supply ramp starts each code's operating point
-STARTS = {0: 16, 16: 16, 31: 31}
+STARTS = {0: 0, 16: 16, 31: 31}
 
 
 def main():

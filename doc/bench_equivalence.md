@@ -35,9 +35,9 @@ Each supply is held 3.5 us after its 100 ns move and read at the end of the hold
 supplies failed at slow_cold from every start tried, with self-heating on and off. The bench prints the largest
 movement of any line over the last 0.5 us of each hold as settle_pct, which its own row holds under 0.05 %. The
 line currents are set by the PMOS mirror, and the HBTs' heating reaches them only through the cascodes' output
-resistance. Code 0 starts its operating point from the supply ramp into code 16 with the differing bit's driver and
-level shifter set the same way. Code 31 ramps itself, because from code 16's ramp its operating point converged only as a
-transient operating point at slow_cold.
+resistance. Each code starts its operating point from its own supply ramp. Started from code 16's ramp, code 31's operating
+point converged only as a transient operating point at slow_cold, and after the DAC was re-centred code 0's failed there
+too.
 
 The core's PTAT pair runs isothermal in every bench (selft=0 on its 36 npn13G2), because its thermal nodes stalled
 the operating point of the S-parameter run at slow_cold and in 6 of 120 mismatch samples of the CI run of commit
