@@ -11,8 +11,6 @@ from measure import MeasureError  # noqa: E402
 
 CODES = (0, 16, 31)
 SUPPLIES = (2.25, 2.375, 2.5, 2.625, 2.75)
-# Code whose supply ramp starts each code's operating point
-STARTS = {0: 0, 16: 16, 31: 31}
 
 
 def main():
@@ -25,7 +23,7 @@ def main():
     # Start code 0 from the ramp into code 16, one bit away. Code 31 ramps itself, because its operating point
     # from that state converged only as a transient operating point at slow_cold.
     for code in CODES:
-        table, movement = decks.lines_at_supplies(corner, code, SUPPLIES, start_code=STARTS[code])
+        table, movement = decks.lines_at_supplies(corner, code, SUPPLIES, start_code=code)
         print(f"settle_pct = {movement * 100:.5f}")
         middle = SUPPLIES.index(2.5)
         for index in range(decks.CHANNELS):
