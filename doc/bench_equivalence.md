@@ -66,7 +66,10 @@ the step falls to about 1 ps at the start and at the end of every edge and takes
 clock cycle with no other activity cost about 120 time points, against about 200 in a cycle of the search. Both benches therefore set
 chgtol=1e-12. In the ramp bench that alone let the steps between edges grow to 20 ns, which moved the largest V_CE
 of the 2 us run by about 2 mV at typical and the largest V_CB of the 50 us run by 3 mV at fast_cold against steps of
-10 ns. Both runs therefore hold the step to 10 ns. In the cal bench the clock stops after 100 cycles, at 19 us,
+10 ns. Both runs therefore hold the step to 10 ns. After the DAC was re-centred and the comparator resized, the
+cal bench's fast_cold run stalled during the supply ramp (at 3.7 us with chgtol=1e-12, 2e-12, or steps up to 50 ns,
+and at 5.1 us with 5e-13), so the cal bench now sets chgtol=3e-13. Its run then took 104 s at fast_cold, against 180 s
+at the default. In the cal bench the clock stops after 100 cycles, at 19 us,
 which is 0.55 us after DONE. The sequencer does nothing in its done state, and the clock pin draws nothing from
 either supply, so the idle window sees the same circuit.
 
