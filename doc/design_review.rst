@@ -121,7 +121,7 @@ no limit eased. Figures come from the runs named in the last column.
        and a 2 uA tail pulled it back too slowly. The tail XNT is now 6 uA and the hold capacitor XCL 85 um square
        (about 11 pF). Holding XPO off until NB was up let a CTAT device reach 2.34 V and was dropped.
      - ramp bench at every corner, 2 us and 50 us ramps into the calibration, rows ``ramp_vce`` (1.6 V) and
-       ``ramp_vcb`` (5.1 V). In the CI run of commit 71c2fe9 the largest V_CE over both ramps is 1.581 V and the largest V_CB 1.083 V.
+       ``ramp_vcb`` (5.1 V). In the CI run of commit 54f7a03 the largest V_CE over both ramps is 1.581 V and the largest V_CB 1.078 V.
    * - R2
      - The channels follow the replica through XMR, XMQ, the two DAC arrays and XMQO. Over 30 samples at typ the
        line current at each sample's exact crossing spread by 0.99 % sigma, common to a chip's eight channels, and
@@ -132,15 +132,15 @@ no limit eased. Figures come from the runs named in the last column.
        match bench prints every channel's R_in at each sample's own code, from an S-parameter run that gave the
        same figure as the .ac run (15.24879 Ohm both, typ sample 2).
      - match bench, every sample at every corner: ``r_in_ohm`` under the own rows ``sample_r_in`` (13.5 to
-       16.5 Ohm) and ``sample_r_in_5pct`` (stretch). In the CI run of commit 71c2fe9 every sample's R_in lies within 14.56 to 15.59 Ohm over the 117 samples that printed it (typ samples 14 and 21 and slow_hot sample 20 printed none), and the line current at each sample's exact crossing spreads by 0.77 to 0.94 % sigma.
+       16.5 Ohm) and ``sample_r_in_5pct`` (stretch). In the CI run of commit 54f7a03 every sample's R_in lies within 14.56 to 15.62 Ohm over the 118 samples that printed it (typ sample 27 and fast_cold sample 27 printed none), and the line current at each sample's exact crossing spreads by 0.75 to 0.99 % sigma.
    * - R3
      - Over 30 samples at typ the codes ran 11 to 24, and at slow_cold and slow_hot some samples ended at code 31,
        where ERR rejects a working part. The PTAT loop amplifier's offset dominates the spread.
      - serious
      - The PTAT loop amplifier's pair XMA, XMB is 30u/6u ng=6 and its mirror XNA, XNB 6u/12u, nine times their
-       first area. The range is not re-centred: the nominal codes run 9 to 25 over the corners, and centring them
-       would move the DAC's fixed part from 47 to 48.5 units, a change of range that needs its own review first.
-     - match bench, ``samples_code`` at four corners. In the CI run of commit 71c2fe9 the codes of the samples that printed run 12 to 21 at typ, 18 to 29 at slow_cold, 21 to 31 at slow_hot and 5 to 14 at fast_cold. One slow_hot sample ends at code 31, so the stretch row is missed there, and the range stays uncentred (pending).
+       first area. The range was then re-centred after its own review (section below): the DAC's reference diode
+       has 19 units and its fixed part 46, so the nominal codes run 8 to 24 over the corners.
+     - match bench, ``samples_code`` at four corners. In the CI run of commit 54f7a03 the codes run 11 to 18 at typ, 17 to 26 at slow_cold, 19 to 28 at slow_hot and 4 to 11 at fast_cold, so no sample that printed needs an end code. The stretch row stays pending only because fast_cold sample 27 printed no code.
    * - R4
      - The outputs have no source degeneration, so 1 mV of VDDA drop between XMR's source and a channel's sources
        moves that line by about 1 %, and the extraction carries no resistance.
@@ -149,7 +149,7 @@ no limit eased. Figures come from the runs named in the last column.
        through their own via stacks at the array's centre. From the kit's sheet and via resistances the layout
        script puts the worst output 36 uV below XMR's sources (0.036 % of its line) and every channel's average
        within 0.012 %.
-     - ``make layout`` prints each output's source-path resistance and the line-current error it implies. Every bench simulates the extracted core; in the CI run of commit 71c2fe9 r_in is 14.91 to 15.13 Ohm over the four corners.
+     - ``make layout`` prints each output's source-path resistance and the line-current error it implies. Every bench simulates the extracted core; in the CI run of commit 54f7a03 r_in is 14.93 to 15.11 Ohm over the four corners.
    * - R5
      - settled_lines replaced a line still moving after its transient by an operating point, and frozen_transient
        retried from a supply ramp with only a note, so a ringing line printed clean figures.
@@ -162,14 +162,14 @@ no limit eased. Figures come from the runs named in the last column.
        isothermal, because their self-heating stalls its operating points at -40 C, reads each other supply at the
        end of a 3.5 us hold in one transient a code, and prints the lines' movement over the last 0.5 us of each
        hold.
-     - supply bench (``settle_pct`` under the own row ``supply_settle``, 0.05 %), match, cal and drift benches in the CI run of commit 71c2fe9; the note on bench equivalence gives the checks.
+     - supply bench (``settle_pct`` under the own row ``supply_settle``, 0.05 %), match, cal and drift benches in the CI run of commit 54f7a03; the note on bench equivalence gives the checks.
    * - R6
      - decks.run stopped an ngspice run after a fixed number of minutes, and the fast_cold cal transient ran past its
        12 minutes on a loaded machine.
      - serious
      - Every ngspice run is bounded by its time steps or iterations. The benches hold no clock, and signoff's
        ``minutes`` per bench is the only limit, set at about three times the CPU time of a run.
-     - the CI run of commit 71c2fe9, with the benches' minutes at cal 15, ramp 20, supply 15, match 12 and drift 8. That run took 22 minutes on 8 cores and 138.0 minutes of ngspice CPU.
+     - the CI run of commit 54f7a03, with the benches' minutes at cal 15, ramp 20, supply 15, match 12 and drift 8. That run took 28 minutes on 8 cores and 183.7 minutes of ngspice CPU, over the 150 that CI aims at (pending), where the run of commit 71c2fe9 had taken 138.0.
 
 Review of the changed plan
 --------------------------
@@ -340,3 +340,11 @@ the comparator's step were calculated.
      - sound
      - The plan's sizes give the largest balanced margins within the specification's DAC.
      - match bench, ``samples_code``
+
+In the CI run of commit 54f7a03, which also holds the resized comparator, the cal bench found codes 15, 22, 24 and
+8 at typ, slow_cold, slow_hot and fast_cold, as D1 expected, with R_in of 14.93 to 15.11 Ohm and a code error of 0.
+The mismatch samples found codes 11 to 18, 17 to 26, 19 to 28 and 4 to 11, so no sample that printed needs an end
+code (D2). The supply row's largest change was 0.710 % at slow_hot (D6), idle power 0.391 mW at typ (D10), and the
+smallest loop margin 62.7 degrees (D7). After the change the cal bench's fast_cold transient stalled during the
+supply ramp at the bench's chgtol of 1e-12, so the cal bench now runs at 3e-13 (see the note on bench equivalence),
+and the supply bench's code 0, started from code 16's ramp, failed at slow_cold, so every code now ramps itself.

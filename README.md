@@ -31,33 +31,32 @@ channel lines carry sixteen times the replica's current.
 ## Results
 
 Every figure below was printed by `signoff run signoff/pulsebias.toml` inside `.ci/run`, run in a clean clone of
-commit 71c2fe9 on 2026-12-22, except the comparator rows, which `make comparator` printed on commit 0529885 (CI does not
-run the comparator bench, because no row judges it). That commit resized the comparator for a smaller offset, so the
-other rows still come from the comparator of 71c2fe9. Every
+commit 54f7a03 on 2026-12-23, except the comparator rows, which `make comparator` printed on commit 0529885 (CI does not
+run the comparator bench, because no row judges it). That commit holds the comparator of 54f7a03. Every
 bench simulates the drawn core from its extraction (capacitance only, fingers joined) and the other blocks from their
 schematics with estimated wire loads. The four corners are those of the locked limits: typ (tt, 2.5 V, 27 C),
 slow_cold and slow_hot (ss, 2.25 V, -40 and 125 C, passives and HBTs wcs) and fast_cold (ff, 2.75 V, -40 C, bcs).
 
 | figure | limit | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| R_in of every channel, \|Z_in\| at 100 MHz after calibration (Ohm) | 13.5 to 16.5 | 15.07 to 15.13 | 15.07 to 15.13 | 15.00 to 15.06 | 14.91 to 14.97 |
-| phase of channel 0's Z_in at 100 MHz (deg) | | -0.31 | -0.49 | -0.45 | -0.21 |
-| code found by the search | | 17 | 24 | 27 | 10 |
+| R_in of every channel, \|Z_in\| at 100 MHz after calibration (Ohm) | 13.5 to 16.5 | 15.01 to 15.07 | 14.95 to 15.00 | 15.06 to 15.11 | 14.93 to 14.99 |
+| phase of channel 0's Z_in at 100 MHz (deg) | | -0.30 | -0.48 | -0.44 | -0.21 |
+| code found by the search | | 15 | 22 | 24 | 8 |
 | code error against the frozen-code search of the replica (LSB) | at most 1, typ | 0 | | | |
 | DONE after the end of the 10 us ramp (us) | at most 10 | 8.454 | 8.455 | 8.455 | 8.454 |
-| steady power after DONE, channel lines excluded (mW) | at most 0.7, typ | 0.387 | 0.257 | 0.552 | 0.343 |
-| replica X with -20 / +20 uA test current, lowest over the search (V) | in its window | 1.476 / 1.353 | 1.637 / 1.531 | 1.250 / 1.097 | 1.621 / 1.513 |
+| steady power after DONE, channel lines excluded (mW) | at most 0.7, typ | 0.391 | 0.259 | 0.554 | 0.346 |
+| replica X with -20 / +20 uA test current, lowest over the search (V) | in its window | 1.473 / 1.349 | 1.639 / 1.530 | 1.252 / 1.095 | 1.622 / 1.513 |
 | PTAT core settling after the ramp (us) | at most 5 | 0.0 | 0.0 | 0.0 | 0.0 |
-| R_in change from -40 to 125 C, 27 C code frozen (%) | at most 8, typ | 2.44 | | | |
-| line current change from 2.25 to 2.75 V, codes 0, 16 and 31 frozen (%) | at most 2 | 0.120 to 0.253 | 0.161 to 0.325 | 0.321 to 0.633 | 0.063 to 0.134 |
-| largest line movement over the last 0.5 us of each hold at a moved supply (%) | at most 0.05 (own row) | 0.0005 to 0.0006 | 0.0008 to 0.0010 | 0.0021 to 0.0023 | 0.0000 |
-| largest V_CE of any npn13G2 over 2 us and 50 us ramps (V) | at most 1.6 (own row) | 1.479 | 1.581 | 1.371 | 1.578 |
-| largest V_CB of any npn13G2 over 2 us and 50 us ramps (V) | at most 5.1 (own row) | 1.083 | 1.000 | 1.048 | 1.081 |
-| smallest phase margin of every loop (deg) | at least 45 | 72.3 | 72.5 | 74.8 | 62.4 |
-| channel 0 against the mean of eight, sigma over the typical mismatch samples (28 printed) (%) | at most 1 | 0.159 | | | |
-| codes found over the mismatch samples (30 a corner, 3 printed none) | 1 to 30 (stretch) | 12 to 21 | 18 to 29 | 21 to 31 | 5 to 14 |
-| R_in of every channel at each sample's own code (Ohm) | 13.5 to 16.5 (own row) | 14.78 to 15.46 | 14.70 to 15.44 | 14.71 to 15.46 | 14.56 to 15.59 |
-| line current at each sample's exact crossing, sigma over the samples (%) | | 0.80 | 0.91 | 0.77 | 0.94 |
+| R_in change from -40 to 125 C, 27 C code frozen (%) | at most 8, typ | 2.50 | | | |
+| line current change from 2.25 to 2.75 V, codes 0, 16 and 31 frozen (%) | at most 2 | 0.141 to 0.300 | 0.184 to 0.377 | 0.354 to 0.710 | 0.063 to 0.133 |
+| largest line movement over the last 0.5 us of each hold at a moved supply (%) | at most 0.05 (own row) | 0.0008 | 0.0009 to 0.0011 | 0.0020 to 0.0023 | 0.0000 |
+| largest V_CE of any npn13G2 over 2 us and 50 us ramps (V) | at most 1.6 (own row) | 1.472 | 1.581 | 1.403 | 1.569 |
+| largest V_CB of any npn13G2 over 2 us and 50 us ramps (V) | at most 5.1 (own row) | 1.078 | 0.998 | 1.042 | 1.073 |
+| smallest phase margin of every loop (deg) | at least 45 | 73.0 | 73.1 | 75.5 | 62.7 |
+| channel 0 against the mean of eight, sigma over the typical mismatch samples (29 printed) (%) | at most 1 | 0.159 | | | |
+| codes found over the mismatch samples (30 a corner, 2 printed no R_in) | 1 to 30 (stretch) | 11 to 18 | 17 to 26 | 19 to 28 | 4 to 11 |
+| R_in of every channel at each sample's own code (Ohm) | 13.5 to 16.5 (own row) | 14.66 to 15.52 | 14.56 to 15.52 | 14.71 to 15.53 | 14.62 to 15.62 |
+| line current at each sample's exact crossing, sigma over the samples (%) | | 0.91 | 0.97 | 0.75 | 0.99 |
 | comparator offset after auto-zero, three-sigma pair offsets (uV) | | 7.6 | 5.3 | 8.8 | 7.6 |
 | comparator input-referred noise, estimate from .noise plus kT/C (uV rms) | below 75 | 47.2 | 39.8 | 55.5 | 41.5 |
 
@@ -67,13 +66,14 @@ reaches 99 % of its current before the ramp ends prints a settling time of 0. Th
 with process, supply, temperature and passives pulled apart, and the note Comparator offset over mismatch samples
 gives the comparator's offset over 30 samples.
 
-Two rows stay open in that run because the match bench printed no figure at some samples: R_in is missing at 3 of 120
-samples (typ sample 14, whose supply ramp stops on a time step, typ sample 21, whose S-parameter run finds no operating
-point, and slow_hot sample 20, whose search found no operating point at code 31), and the typical channel-matching
-sigma comes from 28 of its 30 samples. Every sample that printed lies inside the 5 % stretch. One slow_hot sample
-ended at code 31, so the samples_code stretch is missed there. The run took 22 minutes on 8 cores and 138.0 minutes of
-ngspice CPU, within the 30 minutes and 150 CPU minutes that CI aims at. The match bench took 116 of them (50.4 s a
-sample on average at typ, 44.5 at slow_cold, 91.5 at slow_hot and 45.5 at fast_cold).
+Two rows stay open in that run because the match bench printed no R_in at 2 of 120 samples: typ sample 27, whose
+supply ramp into the S-parameter run stops on a time step, and fast_cold sample 27, whose code switch into code 11
+stops the same way. The typical channel-matching sigma comes from 29 of its 30 samples. Every sample that printed lies
+inside the 5 % stretch, and no sample ended at an end code. The front's loop decks still use stand-ins for the line
+source and the comparator input. The run took 28 minutes on 8 cores and 183.7 minutes of ngspice CPU, over the 150 CPU
+minutes that CI aims at. The CI run before it (commit dbd4130, whose match bench was the same) took 141.2 minutes, and
+every bench's runs took about a third more CPU in this one. The match bench took 156 of the 183.7 minutes (68.1 s a
+sample on average at typ, 71.2 at slow_cold, 109.1 at slow_hot and 62.9 at fast_cold).
 
 The Python model, the logic bench, the reset test and the OpenROAD flow are not built yet, so their rows are open.
 `signoff/pending` lists them and every other open item with its reason, and CI prints it. The sign-off's verdict is

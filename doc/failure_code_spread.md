@@ -29,3 +29,7 @@ After the change (commit 85bcd97) the cal bench at typ found code 15 (exact cros
 power 0.391 mW), and the match bench's 30 slow_hot samples found codes 19 to 28, where they had found 21 to 31
 (signoff sim of each bench at one corner). slow_hot sample 1 printed its code but no R_in,
 because its S-parameter run found no operating point.
+
+In the CI run of commit 54f7a03 the nominal codes were 8, 15, 22 and 24 at fast_cold, typ, slow_cold and slow_hot,
+and the samples found codes 4 to 28, none at an end code. Two samples printed no R_in (typ sample 27 and fast_cold
+sample 27), and fast_cold sample 27 printed no code.
