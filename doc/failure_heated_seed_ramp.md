@@ -13,5 +13,6 @@ slow_cold on the tree of commit 405dab2 with this change) the ramp of sample 26 
 1.16 us on a channel's cascode device, and the 29 others took 1632 s of CPU against 1335 s in the CI run, with other runs sharing the machine.
 
 ## Outcome
-Undone. It mends one sample at typ and breaks another at slow_cold, at more CPU. typ sample 21 stays a listed miss
-of the match bench's rows.
+Undone. It mends one sample at typ and breaks another at slow_cold, at more CPU. After the DAC was re-centred and
+the comparator resized, typ sample 21 printed its R_in in the CI run of commit 54f7a03, and typ sample 27 stopped
+in its seed ramp instead.

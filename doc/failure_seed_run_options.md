@@ -14,7 +14,8 @@ to other samples. No setting tried passed every ramp.
 
 ## Fix
 The seed runs keep the header's options, which stalled one ramp in 240 in the CI runs of commits 901cad1 and 10e218e.
-typ sample 14 stays a listed miss of the match bench's rows.
+typ sample 14 stayed a listed miss of the match bench's rows until the DAC was re-centred. In the CI run of commit
+54f7a03 it printed, and typ sample 27 and fast_cold sample 27 stopped instead.
 
 ## A second way for a stopped seed
 On the re-centred DAC (commit 85bcd97) the match bench at fast_cold lost three samples: the supply ramps into the
@@ -22,5 +23,5 @@ S-parameter runs of samples 18 and 23 stopped at 0.64 and 0.57 us on a PTAT pair
 into code 11 stopped 4.5 ns after its edge on the replica's diode. A second way was tried for each (the same ramp
 over 3 us, and the nearest code's solved state with the changed bits' paths set). With it the three samples printed
 codes 10, 9 and 10 and R_in of 15.46 to 15.61, 15.31 to 15.41 and 14.87 to 14.99 Ohm. It was removed again, because
-a command bench must exit non-zero when a simulation in it fails, so signoff voided those samples all the same. The
-three samples stay listed misses.
+a command bench must exit non-zero when a simulation in it fails, so signoff voided those samples all the same. In the CI run of
+commit 54f7a03, with the resized comparator as well, samples 18 and 23 printed and sample 27 stopped again.
