@@ -72,7 +72,9 @@ stops the same way. The typical channel-matching sigma comes from 29 of its 30 s
 inside the 5 % stretch, and no sample ended at an end code. The front's loop decks still use stand-ins for the line
 source and the comparator input. The run took 28 minutes on 8 cores and 183.7 minutes of ngspice CPU, over the 150 CPU
 minutes that CI aims at. The CI run before it (commit dbd4130, whose match bench was the same) took 141.2 minutes, and
-every bench's runs took about a third more CPU in this one. The match bench took 156 of the 183.7 minutes (68.1 s a
+match samples took about a third more CPU in this one. Two fast_cold samples rerun alone from the same clone took
+49.1 and 40.6 s, against 61.3 and 54.4 s in that run and 50.3 and 42.1 s in the run of dbd4130, so the machine was
+slower during that run. The CPU budget stays open until a whole run meets it. The match bench took 156 of the 183.7 minutes (68.1 s a
 sample on average at typ, 71.2 at slow_cold, 109.1 at slow_hot and 62.9 at fast_cold).
 
 The Python model, the logic bench, the reset test and the OpenROAD flow are not built yet, so their rows are open.
