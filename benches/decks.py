@@ -30,8 +30,6 @@ SUPPLY_STEP = 50e-9
 SUPPLY_TAIL = 50e-9
 # Solved low states of the search, by folder, temperature and load
 SOLVED = {}
-# Supply ramps of the supply bench, by folder and code
-RAMPED = {}
 # Supply ramp into a first state
 RAMP = 2e-6
 RAMP_RUN = 6e-6
@@ -461,7 +459,7 @@ def step_difference(corner, code, temperature=None, with_channels=True):
     return (found["rep_high"] - found["rep_low"]) - (found["zq_high"] - found["zq_low"])
 
 
-def lines_at_supplies(corner, code, supplies, start_code=None):
+def lines_at_supplies(corner, code, supplies):
     """Line currents in the state after DONE at each supply, code frozen, in the order given, and the largest
     movement of any line over the last SUPPLY_CHECK before each reading at a moved supply, as a share.
 
@@ -471,21 +469,11 @@ def lines_at_supplies(corner, code, supplies, start_code=None):
     Operating points at the moved supplies failed at -40 C from every start tried, and a DC sweep of VDDA lost its
     operating point between supplies.
 
-    The operating point starts from the supply ramp into start_code (the code itself if not given), which runs once
-    a bench folder, with the drivers and level shifters of the code bits that differ set as for their levels."""
+    The operating point starts from the code's own supply ramp. Started from another code's ramp, codes 0 and 31
+    failed at slow_cold."""
     levels = after_done(code)
     name = f"lines_code{code}"
-    start_code = code if start_code is None else start_code
-    key = (corner.folder, start_code)
-    if key not in RAMPED:
-        ramped_state(corner, f"lines_code{start_code}", after_done(start_code), channels())
-        RAMPED[key] = corner.folder / f"lines_code{start_code}_ramped.ic"
-
-    # Set the bypass's and the differing code bits' drivers and level shifters as for their levels here
-    differing = tuple(f"D{bit}" for bit in range(5) if (code ^ start_code) >> bit & 1)
-    start = corner.folder / f"{name}_start.ic"
-    start.write_text(RAMPED[key].read_text())
-    nodeset = as_nodeset(corner, start, switched=("BYP",) + differing)
+    nodeset = ramped_state(corner, name, levels, channels())
 
     # Walk the other supplies from the end nearest the corner's own
     others = sorted(supply for supply in supplies if supply != corner.vdd)

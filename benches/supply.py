@@ -20,10 +20,8 @@ def main():
     corner.isothermal = os.environ.get("SUPPLY_SELF_HEATING") != "1"
     print(f"HBT self-heating {'off' if corner.isothermal else 'on'}", flush=True)
 
-    # Start code 0 from the ramp into code 16, one bit away. Code 31 ramps itself, because its operating point
-    # from that state converged only as a transient operating point at slow_cold.
     for code in CODES:
-        table, movement = decks.lines_at_supplies(corner, code, SUPPLIES, start_code=code)
+        table, movement = decks.lines_at_supplies(corner, code, SUPPLIES)
         print(f"settle_pct = {movement * 100:.5f}")
         middle = SUPPLIES.index(2.5)
         for index in range(decks.CHANNELS):
