@@ -169,7 +169,7 @@ no limit eased. Figures come from the runs named in the last column.
      - serious
      - Every ngspice run is bounded by its time steps or iterations. The benches hold no clock, and signoff's
        ``minutes`` per bench is the only limit, set at about three times the CPU time of a run.
-     - the CI run of commit 54f7a03, with the benches' minutes at cal 15, ramp 20, supply 15, match 12 and drift 8. That run took 28 minutes on 8 cores and 183.7 minutes of ngspice CPU, over the 150 that CI aims at (pending), where the run of commit 71c2fe9 had taken 138.0.
+     - the CI run of commit 311bbd5, with the benches' minutes at cal 15, ramp 20, supply 15, match 12 and drift 8. That run took 25 minutes on 8 cores and 156.8 minutes of ngspice CPU, over the 150 that CI aims at (pending), where the run of commit 71c2fe9 had taken 138.0.
 
 Review of the changed plan
 --------------------------

@@ -31,8 +31,8 @@ channel lines carry sixteen times the replica's current.
 ## Results
 
 Every figure below was printed by `signoff run signoff/pulsebias.toml` inside `.ci/run`, run in a clean clone of
-commit 54f7a03 on 2026-12-23, except the comparator rows, which `make comparator` printed on commit 0529885 (CI does not
-run the comparator bench, because no row judges it). That commit holds the comparator of 54f7a03. Every
+commit 311bbd5 on 2026-12-23, except the comparator rows, which `make comparator` printed on commit 0529885 (CI does not
+run the comparator bench, because no row judges it). That commit holds the comparator of 311bbd5. Every
 bench simulates the drawn core from its extraction (capacitance only, fingers joined) and the other blocks from their
 schematics with estimated wire loads. The four corners are those of the locked limits: typ (tt, 2.5 V, 27 C),
 slow_cold and slow_hot (ss, 2.25 V, -40 and 125 C, passives and HBTs wcs) and fast_cold (ff, 2.75 V, -40 C, bcs).
@@ -70,12 +70,10 @@ Two rows stay open in that run because the match bench printed no R_in at 2 of 1
 supply ramp into the S-parameter run stops on a time step, and fast_cold sample 27, whose code switch into code 11
 stops the same way. The typical channel-matching sigma comes from 29 of its 30 samples. Every sample that printed lies
 inside the 5 % stretch, and no sample ended at an end code. The front's loop decks still use stand-ins for the line
-source and the comparator input. The run took 28 minutes on 8 cores and 183.7 minutes of ngspice CPU, over the 150 CPU
-minutes that CI aims at. The CI run before it (commit dbd4130, whose match bench was the same) took 141.2 minutes, and
-match samples took about a third more CPU in this one. Two fast_cold samples rerun alone from the same clone took
-49.1 and 40.6 s, against 61.3 and 54.4 s in that run and 50.3 and 42.1 s in the run of dbd4130, so the machine was
-slower during that run. The CPU budget stays open until a whole run meets it. The match bench took 156 of the 183.7 minutes (68.1 s a
-sample on average at typ, 71.2 at slow_cold, 109.1 at slow_hot and 62.9 at fast_cold).
+source and the comparator input. The run took 25 minutes on 8 cores and 156.8 minutes of ngspice CPU, over the 150 CPU minutes that CI aims at. The
+CI run of commit dbd4130 had taken 141.2 minutes. Since then the cal bench's finer charge tolerance added about 190 s
+and the supply bench's own ramp for each code about 100 s. The match bench took 128 of the 156.8 minutes (57.7 s a
+sample on average at typ, 48.5 at slow_cold, 97.6 at slow_hot and 52.1 at fast_cold).
 
 The Python model, the logic bench, the reset test and the OpenROAD flow are not built yet, so their rows are open.
 `signoff/pending` lists them and every other open item with its reason, and CI prints it. The sign-off's verdict is
