@@ -24,6 +24,8 @@ AGREEMENT = 0.01
 SEARCH_CORNERS = ("typ",)
 # One code moves the step difference by about this much
 SLOPE = -145e-6
+REPLICA_NODES = {"x": "xdut.xana.repl", "t": "xdut.xana.xrep.t", "y": "xdut.xana.xrep.y", "in": "xdut.xana.rep_in",
+                 "vcasr": "xdut.xana.vcasr"}
 PROBES = ["v(done)", "v(err)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(xdut.step)",
           "v(xdut.xana.repl)", "i(vsupa)", "i(vsupd)"] + [f"i(vline{index})" for index in range(decks.CHANNELS)]
 
@@ -80,6 +82,16 @@ def main():
     logic = -measure.average(times, waves["i(vsupd)"], *IDLE_WINDOW)
     power = measure.idle_power(corner.vdd, analog, lines_idle, corner.vddd, logic)
     print(f"power_mw = {power * 1e3:.5f}")
+
+    # Idle replica at the end of the run
+    state = decks.node_voltages(corner.folder / "tran_end.ic")
+    idle = {}
+    for name, node in REPLICA_NODES.items():
+        if node not in state:
+            raise MeasureError(f"tran_end.ic holds no voltage for {node}")
+        idle[name] = float(state[node])
+        print(f"rep_idle_{name}_v = {idle[name]:.4f}")
+    print(f"rep_idle_q2_vbc_v = {idle['vcasr'] - idle['x']:.4f}")
 
     # Channels at the code found
     lines_done = [measure.value_at(times, waves[f"i(vline{index})"], done_at + 0.2e-6) for index in range(decks.CHANNELS)]

@@ -18,9 +18,11 @@ XPE IREFR REN_B PGR VDDA sg13_hv_pmos w=8u l=0.45u ng=2
 XPU PGR REN VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1
 
 * replica keep-alive
-* Feed the idle replica about 1 uA while REN is low. Its HBTs at zero current stall the kit model's
-* self-heating at -40 C, and the operating point after DONE then fails to converge.
-XPK REPL REN VDDA VDDA sg13_hv_pmos w=0.5u l=40u ng=1
+* A copy of 1.25 output units feeds the idle replica while REN is low, above V_BE/R_b of its divider at
+* every corner, so T sits at a V_BE and q2's base-collector junction stays near zero bias. A 0.6 uA feed
+* left T at 15 to 40 mV and forward-biased that junction by 0.8 V from VCASR.
+XPK KA PGL VDDA VDDA sg13_hv_pmos w=37.5u l=1u ng=3 $ 50 uA at typ, 43 uA at slow_cold, 57 uA at 125 C
+XPKS REPL REN KA VDDA sg13_hv_pmos w=4u l=0.45u ng=1
 
 * wire loads
 CwPC PGC VDDA 200f

@@ -35,7 +35,7 @@ module cal_seq (
       trial     <= '0;
       code      <= '0;
       half      <= 1'b0;
-      byp       <= 1'b1;
+      byp       <= 1'b0;
       ren       <= 1'b0;
       az        <= 1'b0;
       strobe    <= 1'b0;
@@ -69,6 +69,9 @@ module cal_seq (
             end else begin
               bit_index                 <= bit_index - 3'd1;
               trial[bit_index - 3'd1]   <= 1'b1;
+              // Close the filter bypass for the last bit and the settle cycles only. Closed from reset, it
+              // let the lines reach the channels before their inputs conducted, which overstressed their npns.
+              if (bit_index == 3'd1) byp <= 1'b1;
             end
           end else begin
             count <= count + 5'd1;

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 
 NAMES = ["done_at", "first_step", "az_open", "first_strobe", "half_on", "code_end", "dac_end", "dac_first",
-         "err_end", "ren_end", "ren_search", "byp_end", "byp_search"]
+         "err_end", "ren_end", "ren_search", "byp_end", "byp_search", "byp_reset", "byp_on"]
 
 
 @pytest.fixture(scope="module")
@@ -48,6 +48,11 @@ def test_timing_from_reset_release(figures):
     assert figures["first_strobe"] - figures["az_open"] == pytest.approx(100e-9, abs=5e-9)
 
 
-def test_replica_and_bypass_follow_done(figures):
+def test_replica_follows_done(figures):
     assert figures["ren_search"] > 0.6 and figures["ren_end"] < 0.6
-    assert figures["byp_search"] > 0.6 and figures["byp_end"] < 0.6
+
+
+def test_bypass_closes_for_the_last_bit_alone(figures):
+    # Open in reset and through the first four bits, closed from the last bit's trial (16.45 us) until DONE
+    assert figures["byp_reset"] < 0.6 and figures["byp_search"] < 0.6 and figures["byp_end"] < 0.6
+    assert figures["byp_on"] == pytest.approx(16.45e-6, abs=60e-9)

@@ -28,5 +28,7 @@ meas tran ren_end find v(aren) at=19.9u
 meas tran ren_search find v(aren) at=13u
 meas tran byp_end find v(abyp) at=19.9u
 meas tran byp_search find v(abyp) at=13u
+meas tran byp_reset find v(abyp) at=9u
+meas tran byp_on when v(abyp)=0.6 rise=1
 .endc
 .end
