@@ -90,8 +90,8 @@ last column, at the typical corner unless stated.
      - The r_in row is judged on the schematic core, while the specification binds it on the extracted core, where
        unshared source metal in the mirror could move R_in by several percent.
      - serious
-     - The core is drawn with Kelvin sources for the references on a TopMetal mesh (finding R4 below), and every
-       bench of the circuit simulates its extraction.
+     - The core is drawn with the references' sources on a TopMetal plane that one entry feeds through a balanced
+       tree (findings R4 and R10 below), and every bench of the circuit simulates its extraction.
      - cal bench at all four corners on the extracted core (``r_in_ohm``)
 
 Review of the first cut's netlists and CI run
@@ -148,7 +148,8 @@ no limit eased. Figures come from the runs named in the last column.
      - VDDA is a TopMetal1 and TopMetal2 mesh over the mirror array, and the VDDA-side units of XMR and XMQ reach it
        through their own via stacks at the array's centre. From the kit's sheet and via resistances the layout
        script puts the worst output 36 uV below XMR's sources (0.036 % of its line) and every channel's average
-       within 0.012 %.
+       within 0.012 %, for a plane fed along its whole top edge. R10 below replaces these figures with the drawn
+       entry.
      - ``make layout`` prints each output's source-path resistance and the line-current error it implies. Every bench simulates the extracted core; in the CI run of commit 54f7a03 r_in is 14.93 to 15.11 Ohm over the four corners.
    * - R5
      - settled_lines replaced a line still moving after its transient by an operating point, and frozen_transient
@@ -236,7 +237,7 @@ The review did not run the whole circuit, extraction, HBT or passive mismatch, o
    * - C9
      - A 20 um TopMetal1 bus would drop 0.46 mV on average across the array. XMQO is outside the centroid.
      - minor
-     - XMQO is split in two halves above and below the references in the middle column, so it shares the centroid, and VDDA is a TopMetal1 and TopMetal2 mesh (worst output drop 36 uV).
+     - XMQO is split in two halves above and below the references in the middle column, so it shares the centroid, and VDDA is a TopMetal1 and TopMetal2 mesh (worst output drop 36 uV). R11 below splits XMQO into one part a tier.
      - ``make layout`` source-path report
 
 Review of the re-centred trim range
@@ -348,3 +349,42 @@ code (D2). The supply row's largest change was 0.710 % at slow_hot (D6), idle po
 smallest loop margin 62.7 degrees (D7). After the change the cal bench's fast_cold transient stalled during the
 supply ramp at the bench's chgtol of 1e-12, so the cal bench now runs at 3e-13 (see the note on bench equivalence),
 and the supply bench's code 0, started from code 16's ramp, failed at slow_cold, so every code now ramps itself.
+
+Review of the drawn core's supply
+---------------------------------
+
+Two findings on the drawn core, worked on its layout script and its printed reports, and signed off with the
+core's own configuration (DRC, LVS, extraction, start-up at four corners and the planted layout fault).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The supply report solved the VDDA plane as fed along its whole top edge, which the layout did not draw (its
+       only VDDA pin was a label at the array's centre), and it counted cuts from Via2 up, leaving out Via1 and the
+       Metal1 strips.
+     - minor
+     - VDDA enters at one drawn TopMetal2 tab in the middle of the core's top edge, and a TopMetal2 tree feeds it
+       onto the plane over each output column through equal resistances. The script solves TopMetal1 and TopMetal2
+       from the tab and counts every cut down to the contacts: the lines sit 0.0647 to 0.0654 % low against XMR,
+       0.0007 % apart and 0.005 % at most against the replica, and the worst output 85 uV below XMR (0.085 %). The
+       tab alone gave 0.084 to 0.146 % (note Single VDDA entry on the drawn core). The references tap the plane at
+       its centre, which is not a Kelvin connection.
+     - ``make layout``, supply report
+   * - R11
+     - XMQO's halves sat in the outer tiers (60 um from the centre) and XMQ's units in the inner ones (20 um), so a
+       quadratic gradient across the tiers moved the replica's ratio to XMQ by a second moment of 3200 um2 where
+       each line's ratio to XMR moved by 1600 um2.
+     - minor
+     - XMQO is four parts of two fingers, one a tier, so both ratios carry 1600 um2 across the tiers and the residue
+       cancels in the line-to-replica ratio. Both halves beside the references in the inner tiers would have left
+       the same 1600 um2 with its sign turned. Along the rows each channel's two columns give 2400 to 36300 um2
+       against 38 um2 for XMR, which this floorplan does not cancel: 0.23 to 3.6 % in the line-to-replica ratio for
+       a quadratic gradient of 1 % at 100 um.
+     - ``make layout``, moments report

@@ -1,7 +1,11 @@
 # Bias matched core layout
+import math
 import os
 import sys
 
+# numpy's libraries on one thread, since the machine is shared
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
 kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [kit, kit + "/pycell4klayout-api/source/python"]
 import numpy
@@ -92,11 +96,13 @@ def mos(kind, x, y, wf, l, ng, gate, even, odd, even_upper=True, gate_top=True):
     lower = (y + 0.25, y + 0.45 * wf)
     left, right = x + 0.15, x + 0.15 + ng * pitch
     bands = set()
+    strips = []
     for strip in range(ng + 1):
         centre = x + 0.15 + strip * pitch
         net = even if strip % 2 == 0 else odd
         band = upper if (strip % 2 == 0) == even_upper else lower
         bands.add((net, band))
+        strips.append((centre, net, band))
         wire(net, "M1", centre - 0.105, band[0], centre + 0.105, band[1])
     if even == odd:
         wire(even, "M1", x + 0.07, upper[0], x + 0.23 + ng * pitch, upper[1])
@@ -125,8 +131,9 @@ def mos(kind, x, y, wf, l, ng, gate, even, odd, even_upper=True, gate_top=True):
         else:
             wire(gate, "M1", x + 0.07, bar[0] + 0.05, x + 0.23, y + 0.3)
     wire(gate, "M1", start, bar[0] + 0.05, x + 0.34 + (ng - 1) * pitch + l, bar[1] - 0.05)
+    fingers = [(x + 0.34 + finger * pitch + l / 2, y + wf / 2) for finger in range(ng)]
     return {"left": left, "right": right, "upper": upper, "lower": lower, "bar": bar,
-            "width": ng * pitch + 0.3}
+            "width": ng * pitch + 0.3, "y": y, "wf": wf, "ng": ng, "strips": strips, "fingers": fingers}
 
 
 def gate_strap(net, x1, x2, bar):
@@ -171,6 +178,8 @@ RIGHT_END = XA + 9 * SX
 
 
 sources = []
+# every finger of the matched devices, for their moments about the array's centre
+units = {}
 
 # Give each channel two point-symmetric pairs of slots in two columns
 # Channel c holds tiers 0 and 2 of one column and tiers 1 and 3 of the mirrored one,
@@ -206,8 +215,8 @@ def dummy_pair(xm, ngm, xc, ngc, y):
 
 
 # Run the bars over the lower units only
-# They are 0.6 um wide at a 1 um pitch, so that the upper units and the middle of XMQO keep
-# their VDDA metal up to the plane.
+# They are 0.6 um wide at a 1 um pitch, so that the upper units and the parts of XMQO at the centre
+# keep their VDDA metal up to the plane.
 centre_bars = {"PGL": -5.21, "MR": -4.21, "MQ": -3.21, "SQ": 3.21, "PGR": 4.21, "REPL": 5.21}
 keepout = pya.Region()
 for net, offset in centre_bars.items():
@@ -246,10 +255,12 @@ def reference_tier(y, order, branch):
         if part == "A":
             m = mos("pmosHV", xm, y + MIRROR_Y, WF_M, 1.0, 1, gate, "VDDA", middle)
             sources.append(("XM" + which, 10e-6, m))
+            units.setdefault("XM" + which, []).extend(m["fingers"])
             stack("VDDA", ["M3", "M4", "M5"], m["left"] - 0.2, m["upper"][0], m["right"] + 0.2, m["upper"][1])
             wire(middle, "M3", m["left"] + 0.24, y + level[0], m["right"] - 0.24, y + level[1])
         else:
             m = mos("pmosHV", xm, y + MIRROR_Y, WF_M, 1.0, 1, gate, middle, node)
+            units.setdefault("XM" + which, []).extend(m["fingers"])
             wire(middle, "M3", m["left"] + 0.24, y + level[0], m["right"] - 0.24, m["upper"][1])
             stub = (22.0, 23.0) if node == "MR" else (24.0, 25.0)
             centre_stub(node, m["left"] + 0.69, y + stub[0], y + stub[1])
@@ -275,20 +286,44 @@ def reference_tier(y, order, branch):
         level = run_level[which]
         wire(names[which][1] + branch, "M4", min(xs) + 0.39, y + level[0], max(xs) + 1.29, y + level[1])
 
-    # close both rows with dummies
+    # place a part of XMQO beside the references, left in tier 1 and right in tier 2, and close both rows
+    # with dummies
     edge = 10.22 + 1.0
-    dummy_pair(CENTRE - edge - 8.58, 6, CENTRE - 2.68 - 17.02, 19, y)
-    dummy_pair(CENTRE + edge, 6, CENTRE + 2.68, 19, y)
+    if branch == "1":
+        part = replica_part(CENTRE - edge - PART, y)
+        centre_stub("SQ", part["left"] - 0.2, y + 23.27, y + 23.73)
+        dummy_pair(CENTRE - edge - PART - 1.0 - 4.44, 3, CENTRE - 2.68 - 17.02, 19, y)
+        dummy_pair(CENTRE + edge, 6, CENTRE + 2.68, 19, y)
+    else:
+        part = replica_part(CENTRE + edge, y)
+        centre_stub("SQ", part["right"] + 0.2, y + 23.27, y + 23.73)
+        dummy_pair(CENTRE - edge - 8.58, 6, CENTRE - 2.68 - 17.02, 19, y)
+        dummy_pair(CENTRE + edge + PART + 1.0, 3, CENTRE + 2.68, 19, y)
 
 
-def replica_half(y):
-    m = mos("pmosHV", CENTRE - 2.91, y + MIRROR_Y, WF_M, 1.0, 4, "PGR", "VDDA", "SQ")
-    sources.append(("XMQO", 80e-6, m))
-    c = mos("pmosHV", CENTRE - 1.91, y + CASCODE_Y, WF_C, 0.5, 4, "VBPC", "SQ", "REPL", gate_top=False)
+# Split XMQO into one part a tier
+# Each part is two fingers with its drains outside, so that its source strip carries two fingers as the outputs'
+# inner strips do. One part in every tier gives XMQO the channels' spread over the tiers, so a gradient along the
+# tiers moves the replica's ratio to XMQ as it moves each line's ratio to XMR.
+PART = 3.06
+
+
+def replica_part(x, y):
+    m = mos("pmosHV", x, y + MIRROR_Y, WF_M, 1.0, 2, "PGR", "SQ", "VDDA", even_upper=False)
+    sources.append(("XMQO", 40e-6, m))
+    units.setdefault("XMQO", []).extend(m["fingers"])
     stack("VDDA", ["M3", "M4", "M5"], m["left"] - 0.2, m["upper"][0], m["right"] + 0.2, m["upper"][1])
-    wire("SQ", "M2", c["left"] - 0.2, c["upper"][0], c["right"] + 0.2, m["lower"][1])
-    wire("PGR", "M2", CENTRE - 0.5, m["bar"][0] - 0.05, CENTRE + 0.5, y + 39.4)
-    centre_stub("PGR", CENTRE, y + 38.9, y + 39.4)
+    xg = x + 0.34 + 0.5
+    wire("PGR", "M2", xg - 0.3, m["bar"][0] - 0.05, xg + 0.3, y + 39.4)
+    centre_stub("PGR", xg, y + 38.9, y + 39.4)
+    return m
+
+
+def replica_tier(y):
+    # an outer tier: a part of XMQO at the centre over half of the replica's cascode
+    m = replica_part(CENTRE - PART / 2, y)
+    c = mos("pmosHV", CENTRE - 1.91, y + CASCODE_Y, WF_C, 0.5, 4, "VBPC", "SQ", "REPL", gate_top=False)
+    wire("SQ", "M2", m["left"] - 0.2, c["upper"][0], m["right"] + 0.2, m["lower"][1])
     centre_stub("REPL", CENTRE, y + 11.5, y + 12.5)
     centre_stub("SQ", CENTRE, y + 22.0, y + 23.0)
     dummy_pair(CENTRE - 2.91 - 1.0 - 16.86, 12, CENTRE - 1.91 - 1.0 - 12.62, 14, y)
@@ -306,6 +341,7 @@ for t in range(4):
         bias = "BIAS%d" % c
         m = mos("pmosHV", x + 1.5, y + MIRROR_Y, WF_M, 1.0, 32, "PGC", "VDDA", node)
         sources.append(("XM%d%d" % (c, k), 20.5e-3 / 32, m))
+        units.setdefault("XM%d%d" % (c, k), []).extend(m["fingers"])
         cc = mos("pmosHV", x + 9.5, y + CASCODE_Y, WF_C, 0.5, 32, "VBPC", node, bias, gate_top=False)
         stack("VDDA", ["M3", "M4", "M5"], m["left"] - 0.2, m["upper"][0], m["right"] + 0.2, m["upper"][1])
         wire(node, "M2", cc["left"] - 0.2, cc["upper"][0], cc["right"] + 0.2, m["lower"][1])
@@ -314,7 +350,7 @@ for t in range(4):
 
     # place the references in the middle column
     if t in (0, 3):
-        replica_half(y)
+        replica_tier(y)
     else:
         order = REFERENCE_ORDER if t == 1 else REFERENCE_ORDER[::-1]
         reference_tier(y, order, str(t))
@@ -372,7 +408,30 @@ while y < plane[3] - 1.0:
     wire("VDDA", "TM2", plane[0], y, plane[2], min(y + STRIPE, plane[3]))
     y += STRIPE + 2.2
 metal[("VDDA", "M5")] = metal[("VDDA", "M5")] - keepout
-label("VDDA", "TM2", CENTRE, YA + 2 * TY)
+
+# Bring VDDA in at one entry
+# The entry is a TopMetal2 tab in the middle of the core's top edge, where the supply lands. A tree of TopMetal2
+# rows above the channel tracks halves its current three times and drops it onto the plane's top row over the
+# middle of every output column. Each column is then fed through the same resistance, so the plane carries
+# almost no current from column to column and every channel sees the same plane.
+TOP = plane[3]
+LEAF = 8.0
+TREE_ROWS = [(TOP + 2.0, TOP + 8.0), (TOP + 10.0, TOP + 18.0), (TOP + 20.0, TOP + 32.0)]
+ENTRY = (CENTRE - 12.0, TOP + 32.0, CENTRE + 12.0, TOP + 35.0)
+nodes = [XA + j * SX + SX / 2 for j in COLUMNS]
+below = TOP - 1.0
+for low, high in TREE_ROWS:
+    for x in nodes:
+        wire("VDDA", "TM2", x - LEAF / 2, below, x + LEAF / 2, low + 1.0)
+    pairs = list(zip(nodes[0::2], nodes[1::2]))
+    for a, b in pairs:
+        wire("VDDA", "TM2", a - LEAF / 2, low, b + LEAF / 2, high)
+    nodes = [(a + b) / 2 for a, b in pairs]
+    below = high - 1.0
+assert nodes == [CENTRE]
+wire("VDDA", "TM2", ENTRY[0], below, ENTRY[2], ENTRY[3])
+entry_pin = box(*ENTRY)
+label("VDDA", "TM2", CENTRE, (ENTRY[1] + ENTRY[3]) / 2)
 
 
 # Draw the PTAT pair
@@ -582,98 +641,268 @@ for net, layer, x, y in labels:
     top.shapes(layout.layer(number, 2)).insert(pya.Text(net, round(x * UM), round(y * UM)))
 
 
+# Mark the entry as VDDA's pin
+top.shapes(layout.layer(LAYERS["TM2"][0], 2)).insert(entry_pin)
+
+
 # Report the source supply
-# The planes are solved as one anisotropic sheet fed along their top edge, each mirror device
-# drawing its current over its strap. Vias below the plane are counted per device.
+# VDDA's TopMetal1 and TopMetal2 are solved as two sheets on a grid of GRID um, joined cell by cell by the
+# TopVia2 cuts drawn there, with the entry tab held at 0 V. Each mirror device draws its current through the
+# TopVia1 cuts over its source strap. Below TopVia1 its path is counted from the drawn cuts: Via4, Via3 and Via2
+# over the strap in series, then each source strip on its own, its Via1 cuts feeding its Metal1 along the finger
+# and the finger's current leaving through its contacts. The blocks below the array draw tens of microamps and
+# are left out, and so is the share of the Metal2 to Metal5 straps in carrying current along the rows.
+GRID = 1.0
+CONT_OHM = 17.0
+M1_STEP = 0.05
+ITERATIONS = 50000
+print("supply: VDDA enters at one place, the TopMetal2 tab VDDA at x %.2f to %.2f um on the core's top edge (y %.2f)"
+      % (ENTRY[0], ENTRY[2], ENTRY[3]))
+print("supply: a TopMetal2 tree halves it three times onto the plane's top row over the middle of each output column")
 
-# TopMetal2 rows carry current across, TopMetal1 columns along y
-across = STRIPE / (STRIPE + 2.2) / SHEET["TM2"]
-along = COLUMN / (SX / 2) / SHEET["TM1"]
-step = 2.0
-x0, y0, x1, y1 = plane
-nx, ny = int((x1 - x0) / step), int((y1 - y0) / step)
-sink = numpy.zeros((ny, nx))
-footprint = {}
-for name, current, m in sources:
-    i1 = int((m["left"] - x0) / step)
-    i2 = max(i1 + 1, int((m["right"] - x0) / step))
-    j1 = int((m["upper"][0] - y0) / step)
-    j2 = max(j1 + 1, int((m["upper"][1] - y0) / step))
-    sink[j1:j2, i1:i2] += current / ((i2 - i1) * (j2 - j1))
-    footprint.setdefault(name, []).append((slice(j1, j2), slice(i1, i2), current, m))
-
-
-def laplacian(v):
-    # five-point operator, top edge held at 0 V, the other edges open
-    padded = numpy.pad(v, 1, mode="edge")
-    padded[-1, :] = 0.0
-    return (across * (2 * v - padded[1:-1, :-2] - padded[1:-1, 2:])
-            + along * (2 * v - padded[:-2, 1:-1] - padded[2:, 1:-1]))
+x0, y0 = plane[0] - GRID, plane[1] - GRID
+nx = int(math.ceil((plane[2] + GRID - x0) / GRID))
+ny = int(math.ceil((ENTRY[3] + GRID - y0) / GRID))
 
 
-b = -sink
+def cell(point):
+    return int((point.y / UM - y0) / GRID), int((point.x / UM - x0) / GRID)
+
+
+def raster(region):
+    # the cells whose centres lie in the region
+    occupied = numpy.zeros((ny, nx), bool)
+    for polygon in region.merged().decompose_trapezoids():
+        frame = polygon.bbox()
+        i1 = max(0, int(math.ceil((frame.left / UM - x0) / GRID - 0.5)))
+        i2 = min(nx, int(math.floor((frame.right / UM - x0) / GRID - 0.5)) + 1)
+        j1 = max(0, int(math.ceil((frame.bottom / UM - y0) / GRID - 0.5)))
+        j2 = min(ny, int(math.floor((frame.top / UM - y0) / GRID - 0.5)) + 1)
+        occupied[j1:j2, i1:i2] = True
+    return occupied
+
+
+def centres(name, area):
+    return [item.shape().bbox().transformed(item.trans()).center()
+            for item in top.begin_shapes_rec_overlapping(index(name), area)]
+
+
+sheets = ("TM1", "TM2")
+occupied = numpy.array([raster(metal[("VDDA", name)]) for name in sheets])
+gx = numpy.array([(occupied[k][:, :-1] & occupied[k][:, 1:]) / SHEET[name] for k, name in enumerate(sheets)])
+gy = numpy.array([(occupied[k][:-1, :] & occupied[k][1:, :]) / SHEET[name] for k, name in enumerate(sheets)])
+whole = box(x0, y0, x0 + nx * GRID, y0 + ny * GRID)
+gv = numpy.zeros((ny, nx))
+tv2 = 0
+for point in centres("TV2", whole):
+    j, i = cell(point)
+    if occupied[0, j, i] and occupied[1, j, i]:
+        gv[j, i] += 1.0 / CUT_OHM["TV2"]
+        tv2 += 1
+fixed = numpy.zeros((2, ny, nx), bool)
+fixed[1] = raster(pya.Region(entry_pin)) & occupied[1]
+diagonal = numpy.zeros((2, ny, nx))
+for k in range(2):
+    diagonal[k, :, :-1] += gx[k]
+    diagonal[k, :, 1:] += gx[k]
+    diagonal[k, :-1, :] += gy[k]
+    diagonal[k, 1:, :] += gy[k]
+    diagonal[k] += gv
+free = occupied & ~fixed & (diagonal > 0)
+
+
+def operator(v):
+    out = numpy.zeros_like(v)
+    for k in range(2):
+        flow = gx[k] * (v[k, :, :-1] - v[k, :, 1:])
+        out[k, :, :-1] += flow
+        out[k, :, 1:] -= flow
+        flow = gy[k] * (v[k, :-1, :] - v[k, 1:, :])
+        out[k, :-1, :] += flow
+        out[k, 1:, :] -= flow
+    flow = gv * (v[0] - v[1])
+    out[0] += flow
+    out[1] -= flow
+    return out * free
+
+
+# each device draws its current evenly through the TopVia1 cuts over its source strap
+load = numpy.zeros((2, ny, nx))
+taps = {}
+for number, (name, current, m) in enumerate(sources):
+    strap = box(m["left"] - 0.2, m["upper"][0], m["right"] + 0.2, m["upper"][1])
+    cells = [cell(point) for point in centres("TV1", strap)]
+    if not cells:
+        raise SystemExit("supply: no TopVia1 cut over the source strap of %s at %s" % (name, strap))
+    for j, i in cells:
+        if not free[0, j, i]:
+            raise SystemExit("supply: a TopVia1 cut of %s lies off the solved TopMetal1" % name)
+        load[0, j, i] += current / len(cells)
+    taps[number] = cells
+
+# conjugate gradients, scaled by the diagonal
+b = -load * free
 v = numpy.zeros_like(b)
-r = b - laplacian(v)
-d = r.copy()
-rr = (r * r).sum()
+scale = numpy.where(free, 1.0 / numpy.where(diagonal > 0, diagonal, 1.0), 0.0)
+r = b.copy()
+z = r * scale
+d = z.copy()
+rz = (r * z).sum()
 limit = 1e-20 * (b * b).sum()
-for iteration in range(20000):
-    q = laplacian(d)
-    alpha = rr / (d * q).sum()
+for iteration in range(ITERATIONS):
+    q = operator(d)
+    alpha = rz / (d * q).sum()
     v += alpha * d
     r -= alpha * q
-    new = (r * r).sum()
-    if new < limit:
+    if (r * r).sum() < limit:
         break
-    d = r + new / rr * d
-    rr = new
+    z = r * scale
+    new = (r * z).sum()
+    d = z + new / rz * d
+    rz = new
 else:
-    raise SystemExit("supply: the plane did not converge in 20000 iterations")
-print("supply: plane solved in %d iterations" % iteration)
-
-cut_layers = [("V2", "M2", "M3"), ("V3", "M3", "M4"), ("V4", "M4", "M5"), ("TV1", "M5", "TM1")]
-cut_index = {name: index(name) for name, _, _ in cut_layers}
+    raise SystemExit("supply: the plane did not converge in %d iterations" % ITERATIONS)
+print("supply: TopMetal1 and TopMetal2 on a %g um grid, %d cells, joined by %d TopVia2 cuts, solved from the entry "
+      "in %d iterations" % (GRID, free.sum(), tv2, iteration))
 
 
-def local_ohm(m):
-    # vias from a device's source strap up to the plane, in series level by level
-    area = box(m["left"] - 0.2, m["upper"][0], m["right"] + 0.2, m["upper"][1])
-    total = 0.0
-    for name, _, _ in cut_layers:
-        count = sum(1 for _ in top.begin_shapes_rec_touching(cut_index[name], area))
+def strip_drop(m, centre, band, current):
+    # one source strip: its Via1 cuts feed its Metal1, which loses the current evenly along the finger
+    y1, y2 = m["y"], m["y"] + m["wf"]
+    count = int(round(m["wf"] / M1_STEP))
+    heights = y1 + (numpy.arange(count) + 0.5) * M1_STEP
+    width = numpy.where((heights > band[0]) & (heights < band[1]), 0.21, 0.16)
+    g = (width[:-1] + width[1:]) / 2 / (SHEET["M1"] * M1_STEP)
+    vias = centres("V1", box(centre - 0.105, y1, centre + 0.105, y2))
+    contacts = len(centres("Cont", box(centre - 0.08, y1, centre + 0.08, y2)))
+    if not vias or not contacts:
+        raise SystemExit("supply: a source strip at x %.2f has %d Via1 cuts and %d contacts"
+                         % (centre, len(vias), contacts))
+    ground = numpy.zeros(count)
+    for point in vias:
+        ground[min(count - 1, max(0, int((point.y / UM - y1) / M1_STEP)))] += 1.0 / CUT_OHM["V1"]
+    # the chain's tridiagonal system, solved from one end to the other
+    main = ground.copy()
+    main[:-1] += g
+    main[1:] += g
+    rhs = numpy.full(count, -current / count)
+    for k in range(1, count):
+        factor = -g[k - 1] / main[k - 1]
+        main[k] += factor * g[k - 1]
+        rhs[k] -= factor * rhs[k - 1]
+    potential = numpy.zeros(count)
+    potential[-1] = rhs[-1] / main[-1]
+    for k in range(count - 2, -1, -1):
+        potential[k] = (rhs[k] + g[k] * potential[k + 1]) / main[k]
+    return -potential.mean() + current * CONT_OHM / contacts, len(vias)
+
+
+stack_cuts = [("TV1", "M5"), ("V4", "M4"), ("V3", "M3"), ("V2", "M2")]
+path = {}
+via1 = {}
+for number, (name, current, m) in enumerate(sources):
+    plane_drop = -numpy.mean([v[0, j, i] for j, i in taps[number]])
+    strap = box(m["left"] - 0.2, m["upper"][0], m["right"] + 0.2, m["upper"][1])
+    cut_drop = 0.0
+    for cut, _ in stack_cuts:
+        count = len(centres(cut, strap))
         if count == 0:
-            raise SystemExit("supply: no %s cut over a source strap at %s" % (name, area))
-        total += CUT_OHM[name] / count
-    return total
+            raise SystemExit("supply: no %s cut over the source strap of %s at %s" % (cut, name, strap))
+        cut_drop += current * CUT_OHM[cut] / count
+    # every finger sees the strip on its source side, which carries one finger at an end and two inside
+    finger = current / m["ng"]
+    strips = m["strips"]
+    drops = []
+    for f in range(m["ng"]):
+        k = f if strips[f][1] == "VDDA" else f + 1
+        carried = (k > 0) + (k < m["ng"])
+        drop, cuts_here = strip_drop(m, strips[k][0], strips[k][2], carried * finger)
+        drops.append(drop)
+        via1.setdefault(name, []).append((cuts_here, carried * finger))
+    path.setdefault(name, []).append(numpy.array([plane_drop, cut_drop, numpy.mean(drops)]))
 
 
-def drop(name):
-    values = []
-    for rows, columns, current, m in footprint[name]:
-        values.append(-v[rows, columns].mean() + current * local_ohm(m))
-    return numpy.array(values)
+def mean_path(name):
+    return numpy.mean(path[name], axis=0)
 
 
 GM_ID = 10.0
-reference = drop("XMR").mean()
-replica_reference = drop("XMQ").mean()
-print("supply: VDDA drop below the plane's fed edge, XMR %.4f mV, XMQ %.4f mV" %
-      (reference * 1e3, replica_reference * 1e3))
-print("supply: each output's source below XMR's, as a resistance at its own current and as line current error")
-print("%-6s %10s %10s %10s" % ("output", "path_mohm", "drop_uv", "error_pct"))
+reference = mean_path("XMR")
+replica_reference = mean_path("XMQ")
+print("supply: XMR's and XMQ's upper units tap the plane in the middle column of tiers 1 and 2 through their own "
+      "stacks; that is not a Kelvin connection, and their sources sit on the plane that carries the outputs' current")
+for name, value in (("XMR", reference), ("XMQ", replica_reference)):
+    print("supply: %s source %.2f uV below the entry: tree and plane %.2f, TopVia1 to Via2 %.2f, Via1, Metal1 and "
+          "contacts %.2f" % ((name,) + tuple(numpy.append(value.sum(), value) * 1e6)))
+
+
+def strip_summary(name):
+    return " and ".join("%d at %.0f uA" % (cuts, current * 1e6)
+                        for cuts, current in sorted(set(via1[name]), key=lambda item: -item[1]))
+
+
+print("supply: Via1 cuts on a source strip and the strip's current: outputs %s (the end strips carry one finger), "
+      "XMQO %s, XMR %s, XMQ %s" % tuple(strip_summary(name) for name in ("XM00", "XMQO", "XMR", "XMQ")))
+print("supply: each output's source below XMR's, by part, as a resistance at its own current and as line current "
+      "it loses")
+print("%-6s %9s %9s %9s %9s %10s %10s" % ("output", "plane_uv", "cuts_uv", "strips_uv", "drop_uv", "path_mohm",
+                                          "error_pct"))
 worst = 0.0
+worst_line = 0.0
+replica = mean_path("XMQO") - replica_reference
+lines = []
 for c in range(8):
     for k in range(4):
         name = "XM%d%d" % (c, k)
-        value = drop(name)[0] - reference
-        current = footprint[name][0][2]
+        parts = mean_path(name) - reference
+        value = parts.sum()
+        current = [item for item in sources if item[0] == name][0][1]
         worst = max(worst, abs(value))
-        print("%-6s %10.2f %10.2f %10.4f" % (name, value / current * 1e3, value * 1e6, GM_ID * value * 100))
-    channel = numpy.mean([drop("XM%d%d" % (c, k))[0] for k in range(4)]) - reference
-    print("BIAS%d  line current error %.4f %%" % (c, GM_ID * channel * 100))
-replica = drop("XMQO").mean() - replica_reference
-print("XMQO   drop %.2f uV, error %.4f %%" % (replica * 1e6, GM_ID * replica * 100))
-print("supply: worst output drop %.2f uV against XMR, %.4f %% of line current" % (worst * 1e6, GM_ID * worst * 100))
+        print("%-6s %9.2f %9.2f %9.2f %9.2f %10.2f %10.4f" % ((name,) + tuple(parts * 1e6) + (
+            value * 1e6, value / current * 1e3, GM_ID * value * 100)))
+    channel = numpy.mean([mean_path("XM%d%d" % (c, k)).sum() for k in range(4)]) - reference.sum()
+    worst_line = max(worst_line, abs(channel))
+    lines.append(channel)
+    print("BIAS%d  line current error %.4f %%, against the replica %.4f %%"
+          % (c, GM_ID * channel * 100, GM_ID * (channel - replica.sum()) * 100))
+print("XMQO   source %.2f uV below XMQ's (plane %.2f, cuts %.2f, strips %.2f), error %.4f %%"
+      % ((replica.sum() * 1e6,) + tuple(replica * 1e6) + (GM_ID * replica.sum() * 100,)))
+print("supply: worst output %.2f uV below XMR, %.4f %% of line current; worst line %.4f %%, lines spread %.4f %%"
+      % (worst * 1e6, GM_ID * worst * 100, GM_ID * worst_line * 100, GM_ID * (max(lines) - min(lines)) * 100))
+
+
+# Report the devices' moments
+# A gradient across the array moves each device by the mean of its units' offsets, and a quadratic one by their
+# second moments about the centre. The line-to-replica ratio carries (channel - XMR) - (XMQO - XMQ), printed for
+# a gradient that moves a unit by 1 % at 100 um from the centre, along the rows (x) and across the tiers (y).
+centre_x, centre_y = numpy.mean(units["XMR"], axis=0)
+
+
+def moments(points):
+    offset = numpy.array(points) - (centre_x, centre_y)
+    return numpy.array([offset[:, 0].mean(), offset[:, 1].mean(), (offset[:, 0] ** 2).mean(),
+                        (offset[:, 1] ** 2).mean(), (offset[:, 0] * offset[:, 1]).mean()])
+
+
+groups = [("XMR", units["XMR"]), ("XMQ", units["XMQ"]), ("XMQO", units["XMQO"])]
+groups += [("BIAS%d" % c, sum((units["XM%d%d" % (c, k)] for k in range(4)), [])) for c in range(8)]
+moment = {name: moments(points) for name, points in groups}
+print("moments: each device's fingers about XMR's centroid (x %.2f, y %.2f um): mean offset in um, second moments "
+      "in um2," % (centre_x, centre_y))
+print("moments: and the residue of a quadratic gradient of 1 % at 100 um in the ratio to its reference (XMQO to XMQ) "
+      "and in the line-to-replica ratio (channels)")
+print("%-6s %8s %8s %9s %9s %9s %9s %9s" % ("device", "dx", "dy", "xx", "yy", "xy", "res_x_pct", "res_y_pct"))
+replica_moment = moment["XMQO"] - moment["XMQ"]
+for name, _ in groups:
+    row = moment[name]
+    if name.startswith("BIAS"):
+        residue = (row - moment["XMR"]) - replica_moment
+    elif name == "XMQO":
+        residue = replica_moment
+    else:
+        residue = None
+    tail = "%9.4f %9.4f" % (residue[2] * 1e-4, residue[3] * 1e-4) if residue is not None else ""
+    print("%-6s %8.3f %8.3f %9.1f %9.1f %9.1f %s" % ((name,) + tuple(row) + (tail,)))
 
 
 # Write the GDS

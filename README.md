@@ -103,16 +103,35 @@ message, because those parts are not built yet.
 
 ![core](doc/core.png)
 
-The core (`cells/core.spice`) is drawn by `layout/core.py` on the kit's PCells and measures 454.0 x 323.3 um
-(1.468e5 um2), as printed by `make layout`. It holds the PTAT pair in common-centroid (the 4 single emitters at the
+The core (`cells/core.spice`) is drawn by `layout/core.py` on the kit's PCells and measures 454.0 x 330.1 um
+(1.499e5 um2), as printed by `make layout`. It holds the PTAT pair in common-centroid (the 4 single emitters at the
 centre of the 32, with dummies round the array), R_ptat as one strip, the mirror array of four tiers in which both
 references, the replica output and every channel's four outputs share one centroid, and the test pair's sources and
-sinks interleaved. VDDA is a TopMetal1 and TopMetal2 mesh over the array, and the references reach it through their
-own via stacks at the centre, so the source metal stays out of the line currents (the script prints each output's
-drop below the references). Magic extracts capacitance only, and `layout/merge_fingers.py` joins the extracted
-fingers into the schematic's devices, so every bench in `signoff/pulsebias.toml` simulates the extracted core.
+sinks interleaved. Magic extracts capacitance only, and `layout/merge_fingers.py` joins the extracted fingers into
+the schematic's devices, so every bench in `signoff/pulsebias.toml` simulates the extracted core.
 `signoff/core.toml` signs the drawn core off on its own: DRC, LVS, extraction, the start-up row at the four corners
 and a planted layout fault (a Metal1 strap that shorts R_ptat, which LVS must catch).
+
+VDDA enters the core at one place, the TopMetal2 tab labelled VDDA in the middle of its top edge, where the supply is
+to be connected. A TopMetal2 tree above the channel tracks halves the current three times and drops it onto the top
+row of the VDDA plane over the middle of each of the eight output columns, so every column is fed through the same
+resistance. The plane is TopMetal1 columns and TopMetal2 rows joined by TopVia2 over the whole array. The references'
+upper units tap it in the middle column of tiers 1 and 2 through their own via stacks. That is not a Kelvin
+connection: the tap sits on the plane that carries the outputs' 20.5 mA, and the balanced feed is what keeps the
+references and the outputs at one level. `make layout` solves both top metals from the tab on a 1 um grid and adds
+each source's own path from the drawn cuts (TopVia1 to Via2 over its strap, then Via1, Metal1 and contacts strip by
+strip). It puts every output's source 38 to 85 uV below XMR's and each line 0.065 % low at gm/ID = 10, with the
+eight lines within 0.001 % of each other. Most of that comes from the source strips, since an output's strip carries
+40 uA and a reference unit's 10 uA. XMQO's strips carry 40 uA as well, so the line-to-replica ratio moves by 0.005 %
+at most. With the tab alone on the plane's top row and no tree, the lines came out 0.08 to 0.15 % low and 0.06 %
+apart (note Single VDDA entry on the drawn core).
+
+XMQO is four parts of two fingers, one in each tier: at the centre in tiers 0 and 3, and beside the references in
+tiers 1 and 2. It therefore shares the channels' spread over the tiers (a second moment of 2000 um2 across the tiers,
+against 400 um2 for XMR and XMQ), and a quadratic gradient across the tiers cancels in the line-to-replica ratio. A
+gradient along the rows does not cancel: a channel's two columns lie 47.5 to 190 um from the centre and the
+references within 10 um, so a quadratic gradient that moves a unit by 1 % at 100 um from the centre leaves 0.23 %
+(channels 3 and 4) to 3.6 % (channels 0 and 7) in that ratio. `make layout` prints every device's moments.
 
 ## Ports
 
