@@ -69,8 +69,8 @@ gives the comparator's offset over 30 samples.
 Two rows stay open in that run because the match bench printed no R_in at 2 of 120 samples: typ sample 27, whose
 supply ramp into the S-parameter run stops on a time step, and fast_cold sample 27, whose code switch into code 11
 stops the same way. The typical channel-matching sigma comes from 29 of its 30 samples. Every sample that printed lies
-inside the 5 % stretch, and no sample ended at an end code. The front's loop decks still use stand-ins for the line
-source and the comparator input. The run took 25 minutes on 8 cores and 156.8 minutes of ngspice CPU, over the 150 CPU minutes that CI aims at. The
+inside the 5 % stretch, and no sample ended at an end code. Since that run the loops bench measures the front's loops on the
+whole top without stand-ins, and its smallest margins at the four corners are unchanged. The run took 25 minutes on 8 cores and 156.8 minutes of ngspice CPU, over the 150 CPU minutes that CI aims at. The
 CI run of commit dbd4130 had taken 141.2 minutes. Since then the cal bench's finer charge tolerance added about 190 s
 and the supply bench's own ramp for each code about 100 s. The match bench took 128 of the 156.8 minutes (57.7 s a
 sample on average at typ, 48.5 at slow_cold, 97.6 at slow_hot and 52.1 at fast_cold).

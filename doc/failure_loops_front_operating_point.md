@@ -14,7 +14,5 @@ Resistors stand in for the idle replica, which lies outside the channels' loops.
 At slow_hot the deck still went through gmin stepping in every analysis (531 s at commit 6772fe9), and at fast_cold (commit b685141) its operating point fell back to a transient, which the bench refuses. Both are open.
 
 ## Status
-The real-block deck was not taken into the loops bench, which keeps its stand-ins (an RC model of the line source
-and 8 pF on REP_IN) until the deck works at all four corners within its time. The deck is kept on the branch
-loops-load. The margins it printed were at least 71.8 degrees: 165.1, 96.2, 88.3 and 73.0 degrees (channel,
-auto-zero, compare, open strip) at typ at code 17, and 154.1, 94.5, 87.8 and 72.9 degrees at slow_cold at code 19.
+This deck was not taken into the loops bench. The bench now solves the front's loops inside the whole top from one
+supply ramp a corner, as the note Front loops on the whole top describes, and no longer uses stand-ins.
