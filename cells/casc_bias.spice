@@ -2,8 +2,11 @@
 .subckt casc_bias IP NB REN REN_B VCAS VCASS VCASR VCASRS VBPC VDDA VSS
 
 * V_BE multiplier
-* VCAS is 1.8 V_BE of an emitter at 31 uA, which puts the channels' input collectors about 0.55 V above their emitters
-XQM IP VM VSS VSS npn13G2 Nx=1
+* VCAS is 1.8 V_BE of an emitter at 31 uA, which puts the channels' input collectors about 0.55 V above their emitters.
+* XQD takes a V_BE off XQM's collector. With its collector on IP, XQM sat at 1.50 V at -40 C and reached 1.59 V
+* on a 2 us ramp, against the kit's vce_max of 1.6 V.
+XQD IP IP QM VSS npn13G2 Nx=1
+XQM QM VM VSS VSS npn13G2 Nx=1
 XRM2 IP VM VSS rppd w=0.5u l=265u b=0
 XRM1 VM VSS VSS rppd w=0.5u l=288u b=0
 XCR IP VSS cap_cmim w=20u l=20u

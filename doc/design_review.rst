@@ -350,11 +350,13 @@ smallest loop margin 62.7 degrees (D7). After the change the cal bench's fast_co
 supply ramp at the bench's chgtol of 1e-12, so the cal bench now runs at 3e-13 (see the note on bench equivalence),
 and the supply bench's code 0, started from code 16's ramp, failed at slow_cold, so every code now ramps itself.
 
-Review of the drawn core's supply
----------------------------------
+Review of the drawn core
+------------------------
 
-Two findings on the drawn core, worked on its layout script and its printed reports, and signed off with the
-core's own configuration (DRC, LVS, extraction, start-up at four corners and the planted layout fault).
+The drawn core and the circuit that simulates it (commit 8cd6f7f) were reviewed against the specification, the
+netlists, the layout script and the CI run's waveforms, with the ramp and cal benches run at crossings that the
+specification's ranges allow but the locked corners leave out. Each finding is fixed at its cause with no limit
+eased. Figures in the last column come from the runs named there.
 
 .. list-table::
    :header-rows: 1
@@ -365,6 +367,37 @@ core's own configuration (DRC, LVS, extraction, start-up at four corners and the
      - Severity
      - Fix
      - Covered by
+   * - R7
+     - On the 2 us ramp at ss, 2.75 V, -40 C (wcs) the channels' input devices reached V_CE 1.631 V, and at ff,
+       2.75 V, 125 C (bcs) their cascodes 1.676 V, against the kit's vce_max of 1.6 V. The lines arrived through the
+       closed filter bypass before the channels' inputs had charged their 1 nF coupling capacitors, so X rose towards
+       VDDA and lifted VCAS through the cascodes' base-collector junctions. The V_BE multiplier's XQM was the worst
+       device at the locked corners, 1.58 V at slow_cold, because its V_CE is 1.8 V_BE (1.50 V at -40 C).
+     - serious
+     - The sequencer keeps the filter bypass open in reset, the wait and the first four bits, so the lines come up
+       through the 2 us filter (note Line currents ahead of the channels at power-up). A diode XQD in XQM's
+       collector takes a V_BE off XQM. Both changes were reviewed first (E1 to E4 below). The fastest supply ramp
+       for which the margin below holds is the 2 us ramp of the ramp bench, and the datasheet says so.
+     - ramp bench at the four corners in CI (``ramp_vce``, ``ramp_vcb``) and at every crossing of the crossing
+       record. RAMPFIGURES
+   * - R8
+     - After DONE the idle replica was fed 0.46 to 0.73 uA, so T sat at 15 to 40 mV and VCASR forward-biased the
+       replica cascode's base-collector junction by about 0.8 V. typ sample 27 and fast_cold sample 27 of the match
+       bench stopped in or near this state.
+     - serious
+     - The keep-alive is a copy of 1.25 output units from PGL through a switch closed while REN is low, about
+       50 uA at typ, so T sits at a V_BE (note Idle replica saturated after DONE). Idle power at typ rises to
+       about 0.52 mW.
+     - cal bench, ``rep_idle_*_v`` and ``rep_idle_q2_vbc_v`` at the four corners; match bench, every sample.
+       IDLEFIGURES
+   * - R9
+     - The cal bench at ss, 2.75 V, -40 C (wcs) stopped at 5.77 us of its 10 us ramp with "Timestep too small" at
+       a channel's cascode, in a state where VCAS (0.82 V) began to turn the cascodes on with no line current yet.
+     - serious
+     - With the bypass schedule of R7 the transient runs through and calibrates there (code 21, R_in 14.996 to
+       15.050 Ohm, on commit 577ddc4). The ramp still passes through the state in which it stopped, so the change
+       is shown by runs, not by a removed cause. The crossing record runs the cal bench at every crossing.
+     - crossing record, cal bench. CROSSFIGURES
    * - R10
      - The supply report solved the VDDA plane as fed along its whole top edge, which the layout did not draw (its
        only VDDA pin was a label at the array's centre), and it counted cuts from Via2 up, leaving out Via1 and the
@@ -388,3 +421,58 @@ core's own configuration (DRC, LVS, extraction, start-up at four corners and the
        against 38 um2 for XMR, which this floorplan does not cancel: 0.23 to 3.6 % in the line-to-replica ratio for
        a quadratic gradient of 1 % at 100 um.
      - ``make layout``, moments report
+
+Review of the power-up sequence, the idle replica and the V_BE multiplier
+-------------------------------------------------------------------------
+
+The fixes of R7 and R8 change the sequence's timing and two blocks' topology, so they were reviewed before they were
+designed, from the specification and the changed plans alone. The reviews ran reduced decks on the kit's models
+(a behavioural DAC sink and an ideal PTAT feed in place of the blocks they had no netlist for) and worked the rest
+by hand. They did not run the whole circuit, the channel's devices on ramps, the sequencer, mismatch or layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Case worked
+     - Severity
+     - Outcome
+     - Covered by
+   * - E1
+     - Bypass closed for the 10 settle cycles alone: at ss, 2.25 V, -40 C, code 22, a line was 16.6 % short of its
+       final value when the bypass closed and still 1.19 % short 0.2 us after DONE (1.79 % if the reference arrives
+       1 us after the ramp), because the closed path settles with about 0.39 us.
+     - serious
+     - Adopted the review's fix: the bypass closes at the last bit's trial, which left 0.09 to 0.30 % in the same
+       cases. DONE does not move.
+     - cal bench (lines at DONE against the operating point, 1 %) at the four corners and every crossing
+   * - E2
+     - The plan's V_BE at 27 C was 0.82 V where the kit card gives 0.757 V, so VCASR is 1.36 V and the idle X
+       1.37 V at typ, and at 125 C the idle cascode junction is up to 51 mV forward where the plan said 30 mV.
+     - minor
+     - The figures are corrected, and the idle junction is held to 0.1 V forward or less.
+     - cal bench, ``rep_idle_q2_vbc_v``
+   * - E3
+     - XQM does not carry 5.3 uA at every temperature: the PTAT feed less the divider leaves 2.2 uA at ss, -40 C and
+       10.3 uA at ff, 125 C.
+     - minor
+     - Accepted. IP stays regulated, and the cell's comment gives no current.
+     - ramp and cal benches at the four corners
+   * - E4
+     - A fast current kick into IP is not shared between XQD and XQM: IP rises 10 to 126 mV higher than before for
+       kicks of 100 uA to 1 mA, and VCAS and the channels' input devices follow.
+     - minor
+     - The ramp bench was run again on both ramps at every corner and crossing, where the kicks are those of the
+       real PTAT start-up.
+     - ramp bench, ``ramp_vce``
+   * - E5
+     - Cases that held: the lines settle within 1 % at typ (0.69 %), ff, 125 C, 2.75 V (0.19 to 0.36 %), ff, -40 C,
+       2.25 V (0.44 %) and on 10 us and 50 us ramps; charge injection at DONE moves the lines by 0.16 % at most; the
+       keep-alive carries 42.7 to 56.8 uA with 0.54 V of headroom at ss, -40 C, 2.25 V; the replica leaves its idle
+       state within 0.5 us of REN, against 2.5 us of wait; the replica's devices stay at 1.09 V or less on a 2 us
+       ramp; IP moves by less than 0.52 mV with XQD, XQM's V_CE is 0.55 to 0.72 V with its base-collector junction
+       44 to 62 mV forward, and IP starts on every ramp tried with no second state.
+     - sound
+     - Kept.
+     - the benches named above

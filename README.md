@@ -152,12 +152,17 @@ references within 10 um, so a quadratic gradient that moves a unit by 1 % at 100
 
 | time from the start of the ramp | event |
 |---|---|
-| 0 to 10 us | VDDA and VDDD ramp, the PTAT core starts |
+| 0 to 10 us | VDDA and VDDD ramp, the PTAT core starts, and the lines come up through the 2 us gate-line filter |
 | 10 us | RST_N released |
 | 10 to 12.5 us | 25 cycles of wait, replica and comparator bias on |
 | 12.5 to 17.5 us | five bits of 10 cycles: trial bit, 5 cycles of settling, 2 of auto-zero at -20 uA, step to +20 uA at the falling clock edge, strobe |
+| 16.5 us | the filter bypass closes with the last bit's trial |
 | 17.5 to 18.5 us | half-unit DAC leg on, 10 cycles for the channels to settle through the bypassed filter |
-| 18.5 us | DONE, filter bypass opens, replica, comparator and test pair off; the DAC keeps the code |
+| 18.5 us | DONE, filter bypass opens, replica, comparator and test pair off, the replica's keep-alive on; the DAC keeps the code |
+
+The bypass stays open from reset until the last bit, so that at power-up a channel's line current rises no faster
+than the channel's input can charge its coupling capacitor. In reset and after DONE the replica idles on a
+keep-alive of about 50 uA, which holds every node of it at a defined operating point.
 
 ## Tools
 

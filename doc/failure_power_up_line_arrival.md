@@ -1,0 +1,13 @@
+# Line currents ahead of the channels at power-up
+
+## Failure
+On the 2 us supply ramp into the calibration (ramp bench) at two crossings outside the locked corners, npn13G2 devices of every channel passed the kit's vce_max of 1.6 V. At ss, 2.75 V, -40 C with wcs passives and HBT the channels' input devices (xchN.xq1a) reached 1.631 V, and at ff, 2.75 V, 125 C with bcs the channels' cascodes (xchN.xq2) reached 1.676 V. The runs were `signoff sim records/crossings.toml ramp` on commit 8cd6f7f.
+
+The waveforms of channel 0 show the cause. With the filter bypass closed from reset, a line current rose from 0 to 1.3 mA within about 0.6 us of the PTAT core's start. The channel's input device cannot take that current until its base has charged the 1 nF coupling capacitor to V_BE, about 0.85 nC, through R_F. Until then the line current went into the divider, so X rose towards VDDA (2.48 V at ff, 125 C). At -40 C the cascode's base-collector junction then conducted into VCAS, whose buffer can sink only its 5 uA pull-down, so VCAS rose from 1.50 V to 2.11 V and the input device's collector followed it.
+
+The same crossing also stopped the cal bench's 10 us ramp at 5.77 us with "Timestep too small" at xch7.xq2. That state was read from a copy of the deck run up to the stop: no line current flowed yet, X was at 0.8 mV, and VCAS had reached 0.82 V, where the cascodes' junctions begin to conduct at -40 C with their collectors unfed.
+
+## Fix
+The sequencer holds BYP low in reset, in the wait and in the first four bits, so the lines reach the channels through the gate-line filter (about 2 us) during power-up. The bypass closes when the last bit's trial starts and opens again at DONE, so the lines still settle to the final code within the last bit and the 10 settle cycles. A first plan closed it only for the settle cycles, but a reduced deck gave lines 1.2 to 1.8 % short of their final value 0.2 us after DONE at ss, 2.25 V, -40 C, where the cal bench allows 1 %.
+
+With the bypass schedule, the 2 us ramp gives 1.349 V on the channels' cascodes at ss, 2.75 V, -40 C and 1.177 V on the worst device at ff, 2.75 V, 125 C, and the cal bench at ss, 2.75 V, -40 C runs through the ramp and calibrates (code 21, R_in 14.996 to 15.050 Ohm). Its ramp still passes through the state where it stopped before, with the cascodes' bases rising ahead of their collectors, so a stall there cannot be ruled out by this change. The crossing record runs the cal bench at every crossing to show it.
