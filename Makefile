@@ -56,9 +56,9 @@ comparator: cosim
 	$(SIGNOFF) sim $(CONFIG) comparator
 	grep -H "offset_uv =\|noise_uv =" build/signoff/$(notdir $(basename $(CONFIG))).sim.comparator/spec/comparator/*/run.log
 
-# Records outside CI: the cal bench at the crossing corners, and the comparator's offset over 30 mismatch samples
-crossings: cosim
-	$(SIGNOFF) sim records/crossings.toml cal
+# Records outside CI: every bench at the crossing corners, and the comparator's offset over 30 mismatch samples
+crossings: cosim layout
+	$(SIGNOFF) sim records/crossings.toml cal ramp startup supply loops -j $(or $(JOBS),4)
 
 comparator-mismatch:
 	$(SIGNOFF) sim records/comparator_mismatch.toml comparator_mismatch

@@ -17,6 +17,9 @@ CLOCK_CYCLES = 100
 # Most time steps of the run follow the clock's edges, which the default chgtol of 1e-14 resolves far finer
 # than any figure needs. At 1e-12 and 5e-13 the fast_cold run stalled at 3.7 and 5.1 us, during the ramp.
 CHARGE_TOLERANCE = 3e-13
+# Steps are held to 10 ns. A longer step across the PTAT core's start-up, where NB turns on the buffers' tails
+# and the DAC, stopped the transient at 5.77 us at slow process, 2.75 V and -40 C with "timestep too small".
+MAX_STEP = 10e-9
 STOP = 22e-6
 IDLE_WINDOW = (21e-6, 22e-6)
 AGREEMENT = 0.01
@@ -35,7 +38,7 @@ def transient(corner):
                        CHARGE_TOLERANCE)}
 .control
 save {' '.join(PROBES)}
-tran 20n {STOP} uic
+tran 20n {STOP} 0 {MAX_STEP} uic
 wrdata tran.txt {' '.join(PROBES)}
 wrnodev tran_end.ic
 .endc

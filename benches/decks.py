@@ -79,22 +79,17 @@ def isothermal_netlist(corner, whole=True):
     return target
 
 
-def preamble(corner, title, isothermal=False, temperature=None, klu=None):
+def preamble(corner, title, isothermal=False):
     """Title, models, the bench's cells and the top level.
 
-    The PTAT pair always runs isothermal, and with isothermal (or the corner's own flag) every npn13G2 does.
-    KLU solves a deck at or below HOT unless klu says otherwise. It halves the time of an operating point
-    there, but above HOT the gmin stepping that every operating point needs failed with KLU at slow_hot."""
+    The PTAT pair always runs isothermal, and with isothermal (or the corner's own flag) every npn13G2 does."""
     netlist = isothermal_netlist(corner, whole=corner.isothermal or isothermal)
-    if klu is None:
-        klu = (corner.temp if temperature is None else temperature) <= HOT
     return "\n".join([
         f"* {title}",
         f".include {corner.header}",
         f".include {netlist}",
         f".include {ROOT}/cells/pulsebias.spice",
         f".param vddd={corner.vddd}",
-        ".options klu" if klu else "",
         "",
     ])
 
@@ -126,7 +121,7 @@ def calibration_top(corner, title, ramp, clock_start, clock_cycles=None, charge_
     cosim = ROOT / "build/cosim/cal_seq.so"
     if not cosim.exists():
         raise MeasureError(f"{cosim} is missing: run make cosim")
-    return f"""{preamble(corner, title, klu=True)}
+    return f"""{preamble(corner, title)}
 .model cal_seq_logic d_cosim simulation="{cosim}"
 
 * supplies
@@ -153,7 +148,8 @@ CCODE0 CODE0 0 1p
 
 {channels()}
 {resistor_pad()}
-{"" if charge_tolerance is None else f".options chgtol={charge_tolerance:g}"}
+* KLU is a quarter faster here, and these decks run no .noise
+.options klu{"" if charge_tolerance is None else f" chgtol={charge_tolerance:g}"}
 """
 
 
@@ -212,7 +208,7 @@ def operating_point(corner, name, levels, loads, control, temperature=None, supp
     options holds the .nodeset to start from. control follows the operating point (or stands in its place, with
     solve false)."""
     supply_line = SUPPLY_LINE if supply is None else SUPPLY_LINE.replace("{vdd}", str(supply))
-    return solved(corner, name, f"""{preamble(corner, f"pulsebias operating point {name}", temperature=temperature)}
+    return solved(corner, name, f"""{preamble(corner, f"pulsebias operating point {name}")}
 {frozen(corner, levels).replace(SUPPLY_LINE, supply_line)}
 {loads}
 {resistor_pad()}
@@ -249,8 +245,7 @@ def ramped_state(corner, name, levels, loads, temperature=None, supply=None):
             level = corner.vddd if levels[control] else 0
             text = text.replace(f"VC{control} {control} 0 {level}\n", f"VC{control} {control} 0 pwl(0 0 {RAMP} {corner.vddd})\n")
     state = corner.folder / f"{name}_ramped.ic"
-    solved(corner, f"{name}_ramp", f"""{preamble(corner, f"pulsebias supply ramp into {name}", isothermal=True,
-                                                 temperature=temperature)}
+    solved(corner, f"{name}_ramp", f"""{preamble(corner, f"pulsebias supply ramp into {name}", isothermal=True)}
 {text}
 {loads}
 {resistor_pad()}
@@ -364,8 +359,7 @@ def step_states(corner, code, temperature=None, with_channels=True):
         before = code_levels(nearest, **{control: low[control] for control in CONTROLS if not control.startswith("D")})
         waves = {f"D{bit}": edge(corner, before[f"D{bit}"], low[f"D{bit}"]) for bit in range(5)}
         reached = corner.folder / f"{name}_reached.ic"
-        solved(corner, f"{name}_switch", f"""{preamble(corner, f"pulsebias code {nearest} switched to {code}",
-                                                       temperature=temperature)}
+        solved(corner, f"{name}_switch", f"""{preamble(corner, f"pulsebias code {nearest} switched to {code}")}
 {frozen(corner, before, waves)}
 {loads}
 {resistor_pad()}
