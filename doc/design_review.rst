@@ -392,12 +392,13 @@ eased. Figures in the last column come from the runs named there.
        IDLEFIGURES
    * - R9
      - The cal bench at ss, 2.75 V, -40 C (wcs) stopped at 5.77 us of its 10 us ramp with "Timestep too small" at
-       a channel's cascode, in a state where VCAS (0.82 V) began to turn the cascodes on with no line current yet.
+       a channel's cascode. The PTAT core had just started, and NB was turning on the buffers' tails and the DAC
+       legs at once. With the channels isothermal the run stopped at the same moment at another device.
      - serious
-     - With the bypass schedule of R7 the transient runs through and calibrates there (code 21, R_in 14.996 to
-       15.050 Ohm, on commit 577ddc4). The ramp still passes through the state in which it stopped, so the change
-       is shown by runs, not by a removed cause. The crossing record runs the cal bench at every crossing.
-     - crossing record, cal bench. CROSSFIGURES
+     - The cal transient holds its steps to 10 ns across the start-up, as the ramp bench always has (note Line
+       currents ahead of the channels at power-up). It then calibrates there (code 21, R_in 14.997 to 15.056 Ohm,
+       commit 64e4dbe).
+     - crossing record, cal bench at every crossing. CROSSFIGURES
    * - R10
      - The supply report solved the VDDA plane as fed along its whole top edge, which the layout did not draw (its
        only VDDA pin was a label at the array's centre), and it counted cuts from Via2 up, leaving out Via1 and the
