@@ -116,12 +116,19 @@ def front_loads(opened, drive=False):
     return text
 
 
+# KLU at or below HOT. With the default solver the operating point after DONE went to NaN on its first step at ff,
+# 2.25 V and -40 C, where KLU solved it through gmin stepping. Above HOT KLU fails in the gmin stepping that every
+# operating point needs there.
+SOLVER = ".options klu"
+
+
 def deck(corner, name, levels, nodeset, control, loads):
     """A front deck: the loop top frozen at the levels, the channels, the start and the control lines."""
     top = decks.frozen(corner, levels)
     if " pulsebias_analog\n" not in top:
         raise MeasureError("the frozen top holds no instance of pulsebias_analog")
     return f"""{decks.preamble(corner, f"pulsebias loops {name}")}
+{SOLVER if corner.temp <= decks.HOT else ""}
 {"".join(broken_copy(cell, copy) for cell, copy in BROKEN.items())}
 {loop_top()}
 {top.replace(" pulsebias_analog", " pulsebias_loop")}

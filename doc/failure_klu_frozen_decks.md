@@ -11,5 +11,6 @@ Restricted to 100 C and below, the saving over the default solver was within the
 idle replica had its keep-alive, because the S-parameter run's operating point no longer needed gmin stepping.
 
 ## Fix
-The frozen decks keep ngspice's default solver. KLU stays on the sequencer transients alone, where it has run at
-every corner and crossing.
+The frozen decks of the match, supply, drift and cal benches keep ngspice's default solver. KLU stays on the
+sequencer transients, where it has run at every corner and crossing, and on the loops bench's decks at or below
+100 C, whose operating point after DONE needs it at ff, 2.25 V and -40 C (note Front loops on the whole top).

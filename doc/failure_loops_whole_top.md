@@ -36,6 +36,10 @@ Above 100 C every operating point goes through gmin stepping from any start, whi
 three loops printed the same margins to six digits when solved from nothing as when solved from the ramp's state, in
 about half the CPU time (41 s against 82 s), so no ramp is run there.
 
+These runs solved with KLU at or below 100 C. Without it, the operating point after DONE went to NaN on its first
+Newton step at the crossing ff, 2.25 V, -40 C (bcs), where KLU solves it through gmin stepping, so the bench's decks
+keep KLU at or below 100 C and the default solver above.
+
 The copy check now puts the copy and the cell on the same line (channel 0) in two runs and reads 0 % at every corner.
 The bench fails above 0.01 %.
 
