@@ -13,3 +13,11 @@ The sequencer holds BYP low in reset, in the wait and in the first four bits, so
 With the bypass schedule, the 2 us ramp gives 1.349 V on the channels' cascodes at ss, 2.75 V, -40 C and 1.177 V on the worst device at ff, 2.75 V, 125 C.
 
 The bypass schedule let the cal bench run through at ss, 2.75 V, -40 C once (commit 577ddc4), but with the V_BE multiplier's diode added it stopped again at 5.778 us. The cal transient now holds its steps to 10 ns, as the ramp bench does. It then runs through the start-up there and calibrates (code 21, R_in 14.997 to 15.056 Ohm, commit 64e4dbe), and the transient costs about 80 s of CPU at each locked corner.
+
+## The V_BE multiplier's own margin
+With the channels mended, the worst device on both ramps at the cold corners was XQM, the V_BE multiplier's npn in
+casc_bias: 1.5902 V at ss, 2.75 V, -40 C and 1.5803 V at slow_cold on the 2 us ramp. Its V_CE was IP itself, 1.8 V_BE
+or 1.50 V in steady state at -40 C. A diode-connected npn (XQD) now sits in XQM's collector, so XQM's V_CE is IP less
+a V_BE (0.55 to 0.72 V) while IP and VCAS stay where they were. The worst device on the ramp bench is then a channel's
+cascode, 1.360 V at slow_cold and 1.348 V at ss, 2.75 V, -40 C on the 2 us ramp (commit a65e57c). A 1 us ramp, run
+once outside the bench at slow_cold and at ss, 2.75 V, -40 C, gave 1.435 and 1.380 V.
