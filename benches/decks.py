@@ -21,14 +21,16 @@ COUPLING = 1e-9
 # Control edges of the code switch and the supply bench's move
 EDGE_AT = 20e-9
 EDGE_RUN = 300e-9
-# Temperature (C) above which the search switches codes without a transient
+# Temperature (C) above which every operating point needs gmin stepping
 HOT = 100
+# Temperature (C) below which the frozen top's operating points start from a supply ramp's state
+COLD = 0
 SUPPLY_MOVE = 100e-9
 SUPPLY_RUN = 3.5e-6
 SUPPLY_CHECK = 0.5e-6
 SUPPLY_STEP = 50e-9
 SUPPLY_TAIL = 50e-9
-# Solved low states of the search, by folder, temperature and load
+# Solved low states of the search below COLD, by folder, temperature and load
 SOLVED = {}
 # Supply ramp into a first state
 RAMP = 2e-6
@@ -202,23 +204,37 @@ def line_loads():
     return "* channel stand-ins\n" + "".join(f"RLOAD{index} BIAS{index} VSS 550\n" for index in range(CHANNELS)) + "CVCAS VCAS VSS 1p\n"
 
 
-def operating_point(corner, name, levels, loads, control, temperature=None, supply=None, solve=True, options=""):
+def cold(corner, temperature=None):
+    """Whether a run at the corner, or at temperature where one is given, lies below COLD."""
+    return (corner.temp if temperature is None else temperature) < COLD
+
+
+def operating_point(corner, name, levels, loads, control, temperature=None, solve=True, options="", nodeset=None):
     """Log of one run that solves the frozen top at the given levels with the HBT self-heating on.
 
-    options holds the .nodeset to start from. control follows the operating point (or stands in its place, with
-    solve false)."""
-    supply_line = SUPPLY_LINE if supply is None else SUPPLY_LINE.replace("{vdd}", str(supply))
-    return solved(corner, name, f"""{preamble(corner, f"pulsebias operating point {name}")}
-{frozen(corner, levels).replace(SUPPLY_LINE, supply_line)}
+    control follows the operating point (or stands in its place, with solve false), and options holds more lines
+    for the deck. The run starts from nodeset where one is given, or else from scratch. Below COLD the isothermal
+    top is solved from nodeset first, and the run starts from that state: started straight from a ramp's state,
+    with every thermal node at ambient, the first Newton step went to NaN at three slow_cold samples."""
+    def deck(title, isothermal, start, body):
+        return f"""{preamble(corner, title, isothermal)}
+{frozen(corner, levels)}
 {loads}
 {resistor_pad()}
 {options}
+{"" if start is None else f".include {start}"}
 .control
 {"" if temperature is None else f"option temp={temperature}"}
-{"op" if solve else ""}
-{control}
+{body}
 .endc
-""")
+"""
+    if nodeset is not None and cold(corner, temperature) and not corner.isothermal:
+        state = corner.folder / f"{name}_isothermal.ic"
+        solved(corner, f"{name}_isothermal", deck(f"pulsebias isothermal operating point {name}", True, nodeset,
+                                                  f"op\nwrnodev {state.name}"))
+        nodeset = as_nodeset(corner, state)
+    return solved(corner, name, deck(f"pulsebias operating point {name}", False, nodeset,
+                                     ("op\n" if solve else "") + control))
 
 
 def solved(corner, name, text):
@@ -232,9 +248,9 @@ def solved(corner, name, text):
 def ramped_state(corner, name, levels, loads, temperature=None, supply=None):
     """The .nodeset file of a state reached by a supply ramp with the controls held at its levels.
 
-    An operating point solved from scratch, isothermal or not, fails at some codes at -40 C, where the PTAT pair
-    stalls, so every chain of states starts from the supply ramp that powers the chip up. The filter bypass is held
-    closed throughout, because it carries no DC current and settles the lines faster. Opening it within the run
+    Below COLD an operating point solved from scratch fails at some samples and codes, so a chain of states starts
+    from the supply ramp that powers the chip up. The filter bypass is held closed throughout, because it carries
+    no DC current and settles the lines faster. Opening it within the run
     stopped the transient at the edge, so the bypass's control path takes the open level's values in the .nodeset
     instead."""
     analog = "{vdd}" if supply is None else str(supply)
@@ -302,9 +318,12 @@ def small_signal(corner, code, temperature=None, tag="ac", sweep=True, measured=
     it, from a single operating point, which is kept for the line currents. The impedance seen at a port less the
     coupling capacitor's is the channel's input impedance.
     Returns the eight line currents and, for each measured channel, a (magnitude, phase) pair at each frequency.
-    The operating point starts from nodeset where one is given, or else from a supply ramp of its own."""
+    The operating point starts from nodeset where one is given, else below COLD from a supply ramp of its own,
+    and else from scratch. Solved from scratch, the 47 such operating points of the CI run of commit e56db4a at typ
+    and slow_hot all converged with the same line currents to eight digits, where one started from a ramp had
+    failed, but at slow_cold 7 of 30 failed."""
     levels = after_done(code)
-    if nodeset is None:
+    if nodeset is None and cold(corner, temperature):
         nodeset = ramped_state(corner, tag, levels, channels(), temperature)
     parameters = " ".join(f"s_{index + 1}_{index + 1}" for index in measured)
     control = []
@@ -313,7 +332,7 @@ def small_signal(corner, code, temperature=None, tag="ac", sweep=True, measured=
     # The first run leaves its operating point in the plot op1
     control += [f"let line{index} = op1.i(vline{index})\nprint line{index}" for index in range(CHANNELS)]
     log = operating_point(corner, tag, levels, channels(ports=True), "\n".join(control), temperature,
-                          solve=False, options=f".option keepopinfo\n.include {nodeset}")
+                          solve=False, options=".option keepopinfo", nodeset=nodeset)
     found = measure.printed_values(log, [f"line{index}" for index in range(CHANNELS)])
     lines = [found[f"line{index}"] for index in range(CHANNELS)]
     impedances = [[] for _ in measured]
@@ -332,13 +351,12 @@ def step_states(corner, code, temperature=None, with_channels=True):
     """REP_IN and ZQ in both states of the test step, and the mean line current, at a frozen code without the
     half-unit leg, each from its own operating point.
 
-    Operating points solved from scratch fail at some codes at -40 C, isothermal or not. So each state is solved
-    from node voltages near it: the first code's low state from a supply ramp, a later code's from the end of a short
-    transient that switches the code bits from the nearest code already solved, and the high state from the low one
-    with the step's driver and level shifter set as for the other level. Above HOT every operating point here goes
-    through gmin stepping, so a later code is solved straight from the nearest one with the changed bits' drivers
-    and level shifters set as for their new levels, which saves the transient's own operating point. Solved that
-    way, a code failed at -40 C."""
+    At or above COLD the low state is solved from scratch, which converged at all 127 low states of the CI run of
+    commit e56db4a at typ and slow_hot. Below it 21 of 82 failed from scratch at slow_cold, so the first code's low
+    state starts from a supply ramp and a later code's from the end of a short isothermal transient that switches
+    the code bits from the nearest code already solved. With its self-heating on, that transient stopped at the
+    replica's diode at fast_cold sample 27. The high state is solved from the low one, with the step's driver and
+    level shifter set as for the other level."""
     low = code_levels(code, HALF=0, BYP=1, REN=1, AZ=1, STEP=0, STROBE=0)
     high = low | {"STEP": 1}
     loads = channels() if with_channels else line_loads()
@@ -351,15 +369,13 @@ def step_states(corner, code, temperature=None, with_channels=True):
     known = SOLVED.setdefault((corner.folder, temperature, with_channels), {})
 
     # Reach the low state
-    nearest = min(known, key=lambda solved_code: (abs(solved_code - code), solved_code)) if known else None
-    if known and (corner.temp if temperature is None else temperature) > HOT:
-        changed = tuple(f"D{bit}" for bit in range(5) if (nearest >> bit) & 1 != (code >> bit) & 1)
-        nodeset = as_nodeset(corner, known[nearest], switched=changed)
-    elif known:
+    nodeset = None
+    if cold(corner, temperature) and known:
+        nearest = min(known, key=lambda solved_code: (abs(solved_code - code), solved_code))
         before = code_levels(nearest, **{control: low[control] for control in CONTROLS if not control.startswith("D")})
         waves = {f"D{bit}": edge(corner, before[f"D{bit}"], low[f"D{bit}"]) for bit in range(5)}
         reached = corner.folder / f"{name}_reached.ic"
-        solved(corner, f"{name}_switch", f"""{preamble(corner, f"pulsebias code {nearest} switched to {code}")}
+        solved(corner, f"{name}_switch", f"""{preamble(corner, f"pulsebias code {nearest} switched to {code}", True)}
 {frozen(corner, before, waves)}
 {loads}
 {resistor_pad()}
@@ -372,15 +388,16 @@ wrnodev {reached.name}
 .endc
 """)
         nodeset = as_nodeset(corner, reached)
-    else:
+    elif cold(corner, temperature):
         nodeset = ramped_state(corner, name, low, loads, temperature)
 
     # Solve it, then the high state from it
     exact = corner.folder / f"{name}_low.ic"
     log = operating_point(corner, f"{name}_low", low, loads, f"{reads}\nwrnodev {exact.name}", temperature,
-                          options=f".include {nodeset}")
+                          nodeset=nodeset)
     found = {f"{key}_low": value for key, value in measure.printed_values(log, ["rep", "zq", "line"]).items()}
-    known[code] = exact
+    if cold(corner, temperature):
+        known[code] = exact
     log = operating_point(corner, f"{name}_high", high, loads, reads, temperature,
                           options=f".include {as_nodeset(corner, exact, switched=('STEP',))}")
     found |= {f"{key}_high": value for key, value in measure.printed_values(log, ["rep", "zq", "line"]).items()}
@@ -475,11 +492,12 @@ def lines_at_supplies(corner, code, supplies):
     Operating points at the moved supplies failed at -40 C from every start tried, and a DC sweep of VDDA lost its
     operating point between supplies.
 
-    The operating point starts from the code's own supply ramp. Started from another code's ramp, codes 0 and 31
-    failed at slow_cold."""
+    The operating point starts below COLD from the code's own supply ramp (started from another code's ramp, codes
+    0 and 31 failed at slow_cold) and else from scratch, because the ramp of code 31 stopped at 0.6 us at typ in the
+    CI run of commit e56db4a."""
     levels = after_done(code)
     name = f"lines_code{code}"
-    nodeset = ramped_state(corner, name, levels, channels())
+    nodeset = ramped_state(corner, name, levels, channels()) if cold(corner) else None
 
     # Walk the other supplies from the end nearest the corner's own
     others = sorted(supply for supply in supplies if supply != corner.vdd)
@@ -509,7 +527,7 @@ def lines_at_supplies(corner, code, supplies):
 {text}
 {channels()}
 {resistor_pad()}
-.include {nodeset}
+{"" if nodeset is None else f".include {nodeset}"}
 .control
 save {" ".join(f"i(vline{index})" for index in range(CHANNELS))}
 tran 1n {readings[-1] + SUPPLY_TAIL:.9g} 0 {step}
