@@ -156,10 +156,11 @@ no limit eased. Figures come from the runs named in the last column.
        retried from a supply ramp with only a note, so a ringing line printed clean figures.
      - serious
      - The settling transients, their retries from a supply ramp and the operating-point fallback are gone. Every
-       figure comes from an exact operating point with self-heating on, started from the node voltages of a supply
-       ramp, of a short transient that switches a code, of the calibration transient's end, or of a solved state
-       whose differing controls have their drivers and level shifters set from another control at the new level.
-       A run that converges only as a transient operating point fails its bench. The supply bench runs its HBTs
+       figure comes from an exact operating point with self-heating on. At and above 0 C it is solved from scratch;
+       below 0 C it starts from the node voltages of a supply ramp or of a short isothermal code switch, through an
+       isothermal solve (note Operating points of the frozen top and their starts). The cal bench starts from its
+       transient's end, and a high test-step state from its low one with the step's path set from another control
+       at the new level. A run that converges only as a transient operating point fails its bench. The supply bench runs its HBTs
        isothermal, because their self-heating stalls its operating points at -40 C, reads each other supply at the
        end of a 3.5 us hold in one transient a code, and prints the lines' movement over the last 0.5 us of each
        hold.
