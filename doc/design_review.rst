@@ -121,7 +121,7 @@ no limit eased. Figures come from the runs named in the last column.
        and a 2 uA tail pulled it back too slowly. The tail XNT is now 6 uA and the hold capacitor XCL 85 um square
        (about 11 pF). Holding XPO off until NB was up let a CTAT device reach 2.34 V and was dropped.
      - ramp bench at every corner, 2 us and 50 us ramps into the calibration, rows ``ramp_vce`` (1.6 V) and
-       ``ramp_vcb`` (5.1 V). In the CI run of commit 54f7a03 the largest V_CE over both ramps is 1.581 V and the largest V_CB 1.078 V.
+       ``ramp_vcb`` (5.1 V). In the CI run of commit 687fef9, after R7 below, the largest V_CE over both ramps is 1.360 V and the largest V_CB 1.030 V.
    * - R2
      - The channels follow the replica through XMR, XMQ, the two DAC arrays and XMQO. Over 30 samples at typ the
        line current at each sample's exact crossing spread by 0.99 % sigma, common to a chip's eight channels, and
@@ -132,7 +132,7 @@ no limit eased. Figures come from the runs named in the last column.
        match bench prints every channel's R_in at each sample's own code, from an S-parameter run that gave the
        same figure as the .ac run (15.24879 Ohm both, typ sample 2).
      - match bench, every sample at every corner: ``r_in_ohm`` under the own rows ``sample_r_in`` (13.5 to
-       16.5 Ohm) and ``sample_r_in_5pct`` (stretch). In the CI run of commit 54f7a03 every sample's R_in lies within 14.56 to 15.62 Ohm over the 118 samples that printed it (typ sample 27 and fast_cold sample 27 printed none), and the line current at each sample's exact crossing spreads by 0.75 to 0.99 % sigma.
+       16.5 Ohm) and ``sample_r_in_5pct`` (stretch). In the CI run of commit 687fef9 every one of the 120 samples printed, every sample's R_in lies within 14.48 to 15.56 Ohm, and the line current at each sample's exact crossing spreads by 0.77 to 1.03 % sigma.
    * - R3
      - Over 30 samples at typ the codes ran 11 to 24, and at slow_cold and slow_hot some samples ended at code 31,
        where ERR rejects a working part. The PTAT loop amplifier's offset dominates the spread.
@@ -140,7 +140,7 @@ no limit eased. Figures come from the runs named in the last column.
      - The PTAT loop amplifier's pair XMA, XMB is 30u/6u ng=6 and its mirror XNA, XNB 6u/12u, nine times their
        first area. The range was then re-centred after its own review (section below): the DAC's reference diode
        has 19 units and its fixed part 46, so the nominal codes run 8 to 24 over the corners.
-     - match bench, ``samples_code`` at four corners. In the CI run of commit 54f7a03 the codes run 11 to 18 at typ, 17 to 26 at slow_cold, 19 to 28 at slow_hot and 4 to 11 at fast_cold, so no sample that printed needs an end code. The stretch row stays pending only because fast_cold sample 27 printed no code.
+     - match bench, ``samples_code`` at four corners. In the CI run of commit 687fef9 the codes run 11 to 18 at typ, 17 to 26 at slow_cold, 19 to 27 at slow_hot and 4 to 11 at fast_cold over all 120 samples, so no sample needs an end code.
    * - R4
      - The outputs have no source degeneration, so 1 mV of VDDA drop between XMR's source and a channel's sources
        moves that line by about 1 %, and the extraction carries no resistance.
@@ -150,7 +150,7 @@ no limit eased. Figures come from the runs named in the last column.
        script puts the worst output 36 uV below XMR's sources (0.036 % of its line) and every channel's average
        within 0.012 %, for a plane fed along its whole top edge. R10 below replaces these figures with the drawn
        entry.
-     - ``make layout`` prints each output's source-path resistance and the line-current error it implies. Every bench simulates the extracted core; in the CI run of commit 54f7a03 r_in is 14.93 to 15.11 Ohm over the four corners.
+     - ``make layout`` prints each output's source-path resistance and the line-current error it implies. Every bench simulates the extracted core; in the CI run of commit 687fef9 r_in is 14.93 to 15.12 Ohm over the four corners.
    * - R5
      - settled_lines replaced a line still moving after its transient by an operating point, and frozen_transient
        retried from a supply ramp with only a note, so a ringing line printed clean figures.
@@ -164,14 +164,14 @@ no limit eased. Figures come from the runs named in the last column.
        isothermal, because their self-heating stalls its operating points at -40 C, reads each other supply at the
        end of a 3.5 us hold in one transient a code, and prints the lines' movement over the last 0.5 us of each
        hold.
-     - supply bench (``settle_pct`` under the own row ``supply_settle``, 0.05 %), match, cal and drift benches in the CI run of commit 54f7a03; the note on bench equivalence gives the checks.
+     - supply bench (``settle_pct`` under the own row ``supply_settle``, 0.05 %), match, cal and drift benches in the CI run of commit 687fef9; the note on bench equivalence and the note on the operating points' starts give the checks.
    * - R6
      - decks.run stopped an ngspice run after a fixed number of minutes, and the fast_cold cal transient ran past its
        12 minutes on a loaded machine.
      - serious
      - Every ngspice run is bounded by its time steps or iterations. The benches hold no clock, and signoff's
        ``minutes`` per bench is the only limit, set at about three times the CPU time of a run.
-     - the CI run of commit 311bbd5, with the benches' minutes at cal 15, ramp 20, supply 15, match 12 and drift 8. That run took 25 minutes on 8 cores and 156.8 minutes of ngspice CPU, over the 150 that CI aims at (pending), where the run of commit 71c2fe9 had taken 138.0.
+     - the CI run of commit 687fef9, with the benches' minutes at cal 15, ramp 20, supply 15, match 12 and drift 8. That run took 17 minutes on 8 cores and 100.7 minutes of ngspice CPU, against the 150 that CI aims at.
 
 Review of the changed plan
 --------------------------
@@ -380,7 +380,9 @@ eased. Figures in the last column come from the runs named there.
        collector takes a V_BE off XQM. Both changes were reviewed first (E1 to E4 below). The fastest supply ramp
        for which the margin below holds is the 2 us ramp of the ramp bench, and the datasheet says so.
      - ramp bench at the four corners in CI (``ramp_vce``, ``ramp_vcb``) and at every crossing of the crossing
-       record. RAMPFIGURES
+       record. In the CI run of commit 687fef9 the largest V_CE is 1.254, 1.360, 1.170 and 1.261 V at typ, slow_cold,
+       slow_hot and fast_cold (a channel's cascode on the 2 us ramp, and at slow_hot the CTAT sense device on the
+       50 us ramp), at least 0.24 V below vce_max. CROSSRAMP
    * - R8
      - After DONE the idle replica was fed 0.46 to 0.73 uA, so T sat at 15 to 40 mV and VCASR forward-biased the
        replica cascode's base-collector junction by about 0.8 V. typ sample 27 and fast_cold sample 27 of the match
@@ -390,7 +392,8 @@ eased. Figures in the last column come from the runs named there.
        50 uA at typ, so T sits at a V_BE (note Idle replica saturated after DONE). Idle power at typ rises to
        about 0.52 mW.
      - cal bench, ``rep_idle_*_v`` and ``rep_idle_q2_vbc_v`` at the four corners; match bench, every sample.
-       IDLEFIGURES
+       In the CI run of commit 687fef9 T sits at 0.62 to 0.78 V and the cascode's base-collector junction between
+       49 mV reverse and 38 mV forward over the four corners, and all 120 samples print.
    * - R9
      - The cal bench at ss, 2.75 V, -40 C (wcs) stopped at 5.77 us of its 10 us ramp with "Timestep too small" at
        a channel's cascode. The PTAT core had just started, and NB was turning on the buffers' tails and the DAC

@@ -31,49 +31,52 @@ channel lines carry sixteen times the replica's current.
 ## Results
 
 Every figure below was printed by `signoff run signoff/pulsebias.toml` inside `.ci/run`, run in a clean clone of
-commit 311bbd5 on 2026-12-23, except the comparator rows, which `make comparator` printed on commit 0529885 (CI does not
-run the comparator bench, because no row judges it). That commit holds the comparator of 311bbd5. Every
-bench simulates the drawn core from its extraction (capacitance only, fingers joined) and the other blocks from their
-schematics with estimated wire loads. The four corners are those of the locked limits: typ (tt, 2.5 V, 27 C),
+commit 687fef9 on 2026-12-23 with an empty HOME, except the comparator rows, which `make comparator` printed on commit
+0529885 (CI does not run the comparator bench, because no row judges it), and which hold for the comparator of 687fef9.
+Every bench simulates the drawn core from its extraction (capacitance only, fingers joined) and the other blocks from
+their schematics with estimated wire loads. The four corners are those of the locked limits: typ (tt, 2.5 V, 27 C),
 slow_cold and slow_hot (ss, 2.25 V, -40 and 125 C, passives and HBTs wcs) and fast_cold (ff, 2.75 V, -40 C, bcs).
 
 | figure | limit | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| R_in of every channel, \|Z_in\| at 100 MHz after calibration (Ohm) | 13.5 to 16.5 | 15.01 to 15.07 | 14.95 to 15.00 | 15.06 to 15.11 | 14.93 to 14.99 |
-| phase of channel 0's Z_in at 100 MHz (deg) | | -0.30 | -0.48 | -0.44 | -0.21 |
+| R_in of every channel, \|Z_in\| at 100 MHz after calibration (Ohm) | 13.5 to 16.5 | 15.01 to 15.08 | 14.95 to 15.01 | 15.06 to 15.12 | 14.93 to 15.00 |
+| phase of channel 0's Z_in at 100 MHz (deg) | | -0.30 | -0.48 | -0.44 | -0.20 |
 | code found by the search | | 15 | 22 | 24 | 8 |
 | code error against the frozen-code search of the replica (LSB) | at most 1, typ | 0 | | | |
 | DONE after the end of the 10 us ramp (us) | at most 10 | 8.454 | 8.455 | 8.455 | 8.454 |
-| steady power after DONE, channel lines excluded (mW) | at most 0.7, typ | 0.391 | 0.259 | 0.554 | 0.346 |
-| replica X with -20 / +20 uA test current, lowest over the search (V) | in its window | 1.473 / 1.349 | 1.639 / 1.530 | 1.252 / 1.095 | 1.622 / 1.513 |
+| steady power after DONE, channel lines excluded (mW) | at most 0.7, typ | 0.515 | 0.353 | 0.692 | 0.463 |
+| replica X with -20 / +20 uA test current, lowest over the search (V) | in its window | 1.473 / 1.349 | 1.639 / 1.530 | 1.253 / 1.095 | 1.622 / 1.513 |
+| idle replica after DONE: X / T / VCASR (V) | | 1.372 / 0.708 / 1.364 | 1.546 / 0.784 / 1.497 | 1.137 / 0.615 / 1.175 | 1.518 / 0.763 / 1.485 |
+| idle replica cascode's base-collector bias, forward positive (V) | | -0.009 | -0.049 | +0.038 | -0.033 |
 | PTAT core settling after the ramp (us) | at most 5 | 0.0 | 0.0 | 0.0 | 0.0 |
 | R_in change from -40 to 125 C, 27 C code frozen (%) | at most 8, typ | 2.50 | | | |
-| line current change from 2.25 to 2.75 V, codes 0, 16 and 31 frozen (%) | at most 2 | 0.141 to 0.300 | 0.184 to 0.377 | 0.354 to 0.710 | 0.063 to 0.133 |
-| largest line movement over the last 0.5 us of each hold at a moved supply (%) | at most 0.05 (own row) | 0.0008 | 0.0009 to 0.0011 | 0.0020 to 0.0023 | 0.0000 |
-| largest V_CE of any npn13G2 over 2 us and 50 us ramps (V) | at most 1.6 (own row) | 1.472 | 1.581 | 1.403 | 1.569 |
-| largest V_CB of any npn13G2 over 2 us and 50 us ramps (V) | at most 5.1 (own row) | 1.078 | 0.998 | 1.042 | 1.073 |
-| smallest phase margin of every loop (deg) | at least 45 | 73.0 | 73.1 | 75.5 | 62.7 |
-| channel 0 against the mean of eight, sigma over the typical mismatch samples (29 printed) (%) | at most 1 | 0.159 | | | |
-| codes found over the mismatch samples (30 a corner, 2 printed no R_in) | 1 to 30 (stretch) | 11 to 18 | 17 to 26 | 19 to 28 | 4 to 11 |
-| R_in of every channel at each sample's own code (Ohm) | 13.5 to 16.5 (own row) | 14.66 to 15.52 | 14.56 to 15.52 | 14.71 to 15.53 | 14.62 to 15.62 |
-| line current at each sample's exact crossing, sigma over the samples (%) | | 0.91 | 0.97 | 0.75 | 0.99 |
+| line current change from 2.25 to 2.75 V, codes 0, 16 and 31 frozen (%) | at most 2 | 0.141 to 0.300 | 0.184 to 0.377 | 0.354 to 0.710 | 0.062 to 0.133 |
+| largest line movement over the last 0.5 us of each hold at a moved supply (%) | at most 0.05 (own row) | 0.0008 | 0.0009 to 0.0010 | 0.0021 to 0.0023 | 0.0001 |
+| largest V_CE of any npn13G2 over 2 us and 50 us ramps (V) | at most 1.6 (own row) | 1.254 | 1.360 | 1.170 | 1.261 |
+| largest V_CB of any npn13G2 over 2 us and 50 us ramps (V) | at most 5.1 (own row) | 0.940 | 0.932 | 1.030 | 0.777 |
+| smallest phase margin of every loop, on its real source and load (deg) | at least 45 | 73.0 | 73.1 | 75.5 | 62.7 |
+| channel 0 against the mean of eight, sigma over 30 typical mismatch samples (%) | at most 1 | 0.172 | | | |
+| codes found over the mismatch samples (30 a corner) | 1 to 30 (stretch) | 11 to 18 | 17 to 26 | 19 to 27 | 4 to 11 |
+| R_in of every channel at each sample's own code (Ohm) | 13.5 to 16.5 (own row) | 14.62 to 15.49 | 14.67 to 15.46 | 14.86 to 15.46 | 14.48 to 15.56 |
+| line current at each sample's exact crossing, sigma over the samples (%) | | 0.89 | 0.96 | 0.77 | 1.03 |
 | comparator offset after auto-zero, three-sigma pair offsets (uV) | | 7.6 | 5.3 | 8.8 | 7.6 |
 | comparator input-referred noise, estimate from .noise plus kT/C (uV rms) | below 75 | 47.2 | 39.8 | 55.5 | 41.5 |
 
+Every npn13G2 keeps at least 0.24 V below the kit's vce_max over the 2 us and 50 us supply ramps at the four
+corners, and 0.24 V at the seven crossings of `make crossings` (note Crossing corners). The fastest ramp checked at
+every corner and crossing is 2 us. A 1 us ramp, run once at slow_cold and at slow process, 2.75 V and -40 C, gave
+1.435 and 1.380 V.
+
 The drawn core (`signoff run signoff/core.toml` in the same run) passes DRC, LVS and extraction, settles within its
 start-up limit at the four corners on the extracted netlist, and LVS catches its planted fault. A PTAT core that
-reaches 99 % of its current before the ramp ends prints a settling time of 0. The note Crossing corners gives the cal bench
-with process, supply, temperature and passives pulled apart, and the note Comparator offset over mismatch samples
-gives the comparator's offset over 30 samples.
+reaches 99 % of its current before the ramp ends prints a settling time of 0. The note Crossing corners gives every
+bench with process, supply, temperature and passives pulled apart, and the note Comparator offset over mismatch
+samples gives the comparator's offset over 30 samples. Every one of the 120 mismatch samples printed its figures,
+every sample lies inside the 5 % stretch, and no sample ended at an end code.
 
-Two rows stay open in that run because the match bench printed no R_in at 2 of 120 samples: typ sample 27, whose
-supply ramp into the S-parameter run stops on a time step, and fast_cold sample 27, whose code switch into code 11
-stops the same way. The typical channel-matching sigma comes from 29 of its 30 samples. Every sample that printed lies
-inside the 5 % stretch, and no sample ended at an end code. Since that run the loops bench measures the front's loops on the
-whole top without stand-ins, and its smallest margins at the four corners are unchanged. The run took 25 minutes on 8 cores and 156.8 minutes of ngspice CPU, over the 150 CPU minutes that CI aims at. The
-CI run of commit dbd4130 had taken 141.2 minutes. Since then the cal bench's finer charge tolerance added about 190 s
-and the supply bench's own ramp for each code about 100 s. The match bench took 128 of the 156.8 minutes (57.7 s a
-sample on average at typ, 48.5 at slow_cold, 97.6 at slow_hot and 52.1 at fast_cold).
+The run took 17 minutes on 8 cores and 100.7 minutes of ngspice CPU. The match bench took 79.8 of them (23 s a sample
+at typ on average, 47 at slow_cold, 45 at slow_hot and 46 at fast_cold), the ramp bench 8.4, the cal bench 5.5, the
+loops bench 3.1, the supply bench 2.6 and the drift bench 0.7.
 
 The Python model, the logic bench, the reset test and the OpenROAD flow are not built yet, so their rows are open.
 `signoff/pending` lists them and every other open item with its reason, and CI prints it. The sign-off's verdict is
@@ -95,7 +98,8 @@ it). `make startup`,
 `make supply`, `make match` and `make loops` run one bench at the corner given by `CORNER` (typ, slow_cold, slow_hot or
 fast_cold). `make tables` writes the gm/ID tables of the sg13_hv devices and the current-density table of npn13G2 into
 `build/tables` from the sweeps in `sizing/`. `make layout` draws the core, extracts it and joins its fingers for the
-benches (see below). `make crossings` runs the cal bench at four crossing corners and `make comparator-mismatch` the
+benches (see below). `make crossings` runs the cal, ramp, startup, supply and loops benches at the seven crossings that the four corners
+leave out (`JOBS` sets how many at once), and `make comparator-mismatch` the
 comparator over 30 mismatch samples, two records kept outside CI. `make model` and `make datasheet` stop with a
 message, because those parts are not built yet.
 
