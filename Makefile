@@ -58,7 +58,10 @@ comparator: cosim
 
 # Records outside CI: every bench at the crossing corners, and the comparator's offset over 30 mismatch samples
 crossings: cosim layout
-	$(SIGNOFF) sim records/crossings.toml cal ramp startup supply loops -j $(or $(JOBS),4)
+	: > build/crossings_cpu.log
+	PATH=$(CURDIR)/.ci:$$PATH CPU_LOG=$(CURDIR)/build/crossings_cpu.log \
+	  $(SIGNOFF) sim records/crossings.toml cal ramp startup supply loops -j $(or $(JOBS),4)
+	$(PYTHON) .ci/cputime.py build/crossings_cpu.log
 
 comparator-mismatch:
 	$(SIGNOFF) sim records/comparator_mismatch.toml comparator_mismatch

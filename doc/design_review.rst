@@ -382,7 +382,8 @@ eased. Figures in the last column come from the runs named there.
      - ramp bench at the four corners in CI (``ramp_vce``, ``ramp_vcb``) and at every crossing of the crossing
        record. In the CI run of commit 687fef9 the largest V_CE is 1.254, 1.360, 1.170 and 1.261 V at typ, slow_cold,
        slow_hot and fast_cold (a channel's cascode on the 2 us ramp, and at slow_hot the CTAT sense device on the
-       50 us ramp), at least 0.24 V below vce_max. CROSSRAMP
+       50 us ramp), at least 0.24 V below vce_max. At the seven crossings
+       of the crossing record on the code of 687fef9 the largest is 1.356 V (fast_low_cold), 0.244 V below it.
    * - R8
      - After DONE the idle replica was fed 0.46 to 0.73 uA, so T sat at 15 to 40 mV and VCASR forward-biased the
        replica cascode's base-collector junction by about 0.8 V. typ sample 27 and fast_cold sample 27 of the match
@@ -402,7 +403,8 @@ eased. Figures in the last column come from the runs named there.
      - The cal transient holds its steps to 10 ns across the start-up, as the ramp bench always has (note Line
        currents ahead of the channels at power-up). It then calibrates there (code 21, R_in 14.997 to 15.056 Ohm,
        commit 64e4dbe).
-     - crossing record, cal bench at every crossing. CROSSFIGURES
+     - crossing record, cal bench at every crossing: on the code of 687fef9 it calibrates at all seven, with R_in of
+       15.00 to 15.48 Ohm and DONE 8.454 to 8.455 us after the ramp.
    * - R10
      - The supply report solved the VDDA plane as fed along its whole top edge, which the layout did not draw (its
        only VDDA pin was a label at the array's centre), and it counted cuts from Via2 up, leaving out Via1 and the

@@ -1,31 +1,53 @@
 # Crossing corners
 
-The four locked corners move process, supply, temperature and passives together. The crossing runs separate them,
-so that a fault hidden by a lucky pairing shows. Each is one run of the cal bench (supply ramp, search with the
-sequencer, R_in of every channel at 100 MHz, frozen-code search of the replica) on the extracted core, outside CI.
-You can repeat them with `make crossings`, which runs `records/crossings.toml`.
+The four locked corners move process, supply, temperature and passives together. The crossing record pulls them
+apart, so that a fault hidden by a lucky pairing shows. With the three locked corners that sit at the extremes, its
+seven corners cover every combination of slow and fast process, 2.25 and 2.75 V and -40 and 125 C (passives and HBT
+at the process's own side), and the two pairings of passives against transistors. Each corner runs the cal, ramp,
+startup, supply and loops benches on the extracted core, with the same rows as CI. You can repeat the record with
+`make crossings`, which runs `records/crossings.toml` outside CI.
 
-| corner | process | VDDA | temp | passives and HBT | reason |
+| corner | process | VDDA | temp | passives and HBT | why |
 |---|---|---|---|---|---|
 | slow_high_cold | ss | 2.75 V | -40 C | wcs | slow transistors with the most supply, the largest V_CE at cold |
-| fast_low_hot | ff | 2.25 V | 125 C | bcs | fast transistors with the least headroom at the highest V_BE drop |
+| slow_high_hot | ss | 2.75 V | 125 C | wcs | slow transistors, most supply, hot |
+| fast_low_cold | ff | 2.25 V | -40 C | bcs | fast transistors with the least supply at cold |
+| fast_low_hot | ff | 2.25 V | 125 C | bcs | fast transistors with the least headroom at the lowest V_BE |
+| fast_high_hot | ff | 2.75 V | 125 C | bcs | fast transistors, most supply, hot |
 | fast_wcs_passives | ff | 2.5 V | 27 C | wcs | fast transistors against high resistors and capacitors |
 | slow_bcs_passives | ss | 2.5 V | 27 C | bcs | slow transistors against low resistors and capacitors |
 
 ## Results
 
-| figure | slow_high_cold | fast_low_hot | fast_wcs_passives | slow_bcs_passives |
-|---|---|---|---|---|
-| R_in of the eight channels at 100 MHz (Ohm) | 14.933 to 14.988 | 15.393 to 15.457 | 14.925 to 14.979 | 15.284 to 15.347 |
-| phase of channel 0 at 100 MHz (deg) | -0.46 | -0.04 | -0.44 | -0.09 |
-| code found | 24 | 11 | 24 | 10 |
-| code error against the frozen-code search (LSB) | 0 | 0 | 0 | 0 |
-| DONE after the 10 us ramp (us) | 8.454 | 8.454 | 8.454 | 8.455 |
-| steady power, lines excluded (mW) | 0.323 | 0.468 | 0.409 | 0.386 |
+| figure | limit | slow_high_cold | slow_high_hot | fast_low_cold | fast_low_hot | fast_high_hot | fast_wcs_passives | slow_bcs_passives |
+|---|---|---|---|---|---|---|---|---|
+| R_in of the eight channels at 100 MHz (Ohm) | 13.5 to 16.5 | 15.00 to 15.06 | 15.04 to 15.10 | 15.06 to 15.13 | 15.41 to 15.48 | 15.22 to 15.29 | 15.00 to 15.06 | 15.30 to 15.37 |
+| phase of channel 0 at 100 MHz (deg) | | -0.45 | -0.35 | -0.13 | -0.02 | -0.10 | -0.43 | -0.08 |
+| code found | | 21 | 23 | 8 | 9 | 9 | 21 | 8 |
+| DONE after the 10 us ramp (us) | at most 10 | 8.454 | 8.455 | 8.454 | 8.454 | 8.454 | 8.454 | 8.455 |
+| steady power, lines excluded (mW) | | 0.438 | 0.855 | 0.371 | 0.608 | 0.758 | 0.533 | 0.514 |
+| PTAT core settling after the ramp (us) | at most 5 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| line current change from 2.25 to 2.75 V (%) | at most 2 | 0.188 to 0.381 | 0.359 to 0.717 | 0.060 to 0.131 | 0.181 to 0.364 | 0.182 to 0.365 | 0.050 to 0.103 | 0.477 to 0.898 |
+| largest line movement at the end of a hold (%) | at most 0.05 | 0.0029 | 0.0084 | 0.0000 | 0.0003 | 0.0006 | 0.0001 | 0.0168 |
+| largest V_CE of any npn13G2, 2 us and 50 us ramps (V) | at most 1.6 | 1.348 | 1.169 | 1.356 | 1.083 | 1.084 | 1.276 | 1.294 |
+| largest V_CB of any npn13G2, 2 us and 50 us ramps (V) | at most 5.1 | 0.925 | 1.022 | 0.804 | 0.858 | 0.854 | 0.782 | 1.070 |
+| smallest phase margin of every loop (deg) | at least 45 | 73.0 | 75.5 | 62.7 | 71.1 | 71.1 | 73.9 | 67.7 |
 
-Every channel stays inside 13.5 to 16.5 Ohm and inside the 5 % stretch (14.25 to 15.75 Ohm), and no corner needs an
-end code. The figures come from `signoff sim records/crossings.toml cal -j 4` on commit 9107258 (extracted core,
-four-unit references, DAC legs at the diode's unit), run on 2026-12-22.
+Every row is met at every crossing, and every channel also lies inside the 5 % stretch (14.25 to 15.75 Ohm). The
+largest V_CE over all crossings is 1.356 V (the CTAT cascode xctat.xqk on the 2 us ramp at fast_low_cold), 0.244 V
+below vce_max. The power row binds typical alone; at slow_high_hot the idle power is 0.855 mW, mostly the keep-alive
+and the cascode base currents at 125 C and 2.75 V. The loops bench solves its loops at code 16 at the crossings, where
+it has no nominal code of its own.
 
-An earlier run on commit 4e93b26, with the larger DAC legs, failed at slow_high_cold and fast_wcs_passives because the
-lines had not settled to within 1 % at 0.2 us after DONE. The note on DAC leg settling gives the cause and the fix.
+The figures come from `make crossings JOBS=3` on the code of commit 687fef9 (the commit of the CI run that the
+README's results name), run on 2026-12-23 on 3 of 8 cores in about 28 minutes. That run's ngspice CPU time was not
+logged; it is at most 84 minutes of CPU (three cores for 28 minutes). `make crossings` now logs and prints it.
+
+## Earlier runs
+
+On commit 8cd6f7f the ramp bench overstressed the channels' devices at slow_high_cold (1.631 V) and at
+fast_high_hot (1.676 V), and the cal bench stopped during its ramp at slow_high_cold. The note Line currents ahead of
+the channels at power-up gives the causes and the fixes. On commit a65e57c the supply bench's operating point went to
+NaN at fast_low_cold with KLU (note KLU on the frozen decks), and on commit bb5ff20, with the front's loops on the
+whole top, the loops bench's operating point after DONE did the same there without KLU (note Front loops on the whole
+top).
