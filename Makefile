@@ -11,7 +11,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORE_GDS := build/layout/core.gds
 CORE_NETLIST := build/layout/core.spice
 
-.PHONY: all cosim tables typ cal drift startup supply match loops comparator crossings comparator-mismatch test unit layout model datasheet clean
+.PHONY: all cosim tables typ cal drift startup supply match loops comparator crossings comparator-mismatch flow test unit layout model datasheet clean
 
 all: cosim
 
@@ -62,6 +62,10 @@ crossings: cosim layout
 
 comparator-mismatch:
 	$(SIGNOFF) sim records/comparator_mismatch.toml comparator_mismatch
+
+# Sequencer through the stock OpenROAD flow, in build/flow (NUM_CORES defaults to nproc)
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow
 
 # Drawn core: GDS, Magic's extraction, fingers joined for the benches
 $(CORE_GDS): layout/core.py
