@@ -86,8 +86,17 @@ test: cosim layout unit
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	$(SIGNOFF) run signoff/core.toml; core=$$?; $(SIGNOFF) run $(CONFIG) && exit $$core
 
-model datasheet:
+model:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
+
+# Datasheet plots from the last sign-off run (RUN), with matplotlib in the project's venv
+RUN ?= build/signoff/pulsebias
+build/venv/bin/python:
+	python3 -m venv --system-site-packages build/venv
+
+datasheet: build/venv/bin/python
+	build/venv/bin/python -c "import matplotlib" 2>/dev/null || build/venv/bin/pip install -q matplotlib
+	build/venv/bin/python doc/plots.py $(RUN)
 
 clean:
 	rm -rf build

@@ -23,6 +23,11 @@ MAX_STEP = 10e-9
 STOP = 22e-6
 IDLE_WINDOW = (21e-6, 22e-6)
 AGREEMENT = 0.01
+# The sequencer runs in d_cosim and draws nothing from VDDD, so its idle power is added as an estimate: 21.1 uW
+# from the flow's report_power at typical with only the 10 MHz clock toggling (make flow on commit 346559b)
+LOGIC_IDLE = 21.1e-6
+# Channel 0's input impedance over this band, for the datasheet's plot
+SWEEP = (10e6, 1e9, 10)
 # The code row judges the best-code search at typical alone
 SEARCH_CORNERS = ("typ",)
 # One code moves the step difference by about this much
@@ -30,7 +35,8 @@ SLOPE = -145e-6
 REPLICA_NODES = {"x": "xdut.xana.repl", "t": "xdut.xana.xrep.t", "y": "xdut.xana.xrep.y", "in": "xdut.xana.rep_in",
                  "vcasr": "xdut.xana.vcasr"}
 PROBES = ["v(done)", "v(err)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(xdut.step)",
-          "v(xdut.xana.repl)", "i(vsupa)", "i(vsupd)"] + [f"i(vline{index})" for index in range(decks.CHANNELS)]
+          "v(xdut.xana.repl)", "v(xdut.xana.rep_in)", "v(xdut.d4)", "v(xdut.d3)", "v(xdut.d2)", "v(xdut.d1)", "v(xdut.d0)",
+          "i(vsupa)", "i(vsupd)"] + [f"i(vline{index})" for index in range(decks.CHANNELS)]
 
 
 def transient(corner):
@@ -84,7 +90,9 @@ def main():
     analog = -measure.average(times, waves["i(vsupa)"], *IDLE_WINDOW)
     logic = -measure.average(times, waves["i(vsupd)"], *IDLE_WINDOW)
     power = measure.idle_power(corner.vdd, analog, lines_idle, corner.vddd, logic)
-    print(f"power_mw = {power * 1e3:.5f}")
+    print(f"power_measured_mw = {power * 1e3:.5f}")
+    print(f"power_logic_estimate_mw = {LOGIC_IDLE * 1e3:.5f}")
+    print(f"power_mw = {(power + LOGIC_IDLE) * 1e3:.5f}")
 
     # Idle replica at the end of the run
     state = decks.node_voltages(corner.folder / "tran_end.ic")
@@ -101,7 +109,7 @@ def main():
     lines_end = [measure.value_at(times, waves[f"i(vline{index})"], STOP) for index in range(decks.CHANNELS)]
     # Start the S-parameter run's operating point from the transient's end, not from a supply ramp of its own
     start = decks.frozen_state(corner, corner.folder / "tran_end.ic")
-    lines_op, impedances = decks.small_signal(corner, code, nodeset=start)
+    lines_op, impedances = decks.small_signal(corner, code, nodeset=start, band=SWEEP)
     for index in range(decks.CHANNELS):
         print(f"line{index}_ma_done = {lines_done[index] * 1e3:.5f}")
         print(f"line{index}_ma_end = {lines_end[index] * 1e3:.5f}")

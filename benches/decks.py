@@ -311,13 +311,14 @@ def after_done(code):
 
 
 def small_signal(corner, code, temperature=None, tag="ac", sweep=True, measured=tuple(range(CHANNELS)),
-                 frequencies=(100e6,), nodeset=None):
+                 frequencies=(100e6,), nodeset=None, band=None):
     """Line currents and each measured channel's input impedance in the state after DONE.
 
     An S-parameter run drives each channel's port alone with the others terminated in 15 Ohm, as a strip drives
     it, from a single operating point, which is kept for the line currents. The impedance seen at a port less the
     coupling capacitor's is the channel's input impedance.
     Returns the eight line currents and, for each measured channel, a (magnitude, phase) pair at each frequency.
+    With band (start, stop, points a decade), channel 0's impedance over that band is written to {tag}_band.csv.
     The operating point starts from nodeset where one is given, else below COLD from a supply ramp of its own,
     and else from scratch. Solved from scratch, the 47 such operating points of the CI run of commit e56db4a at typ
     and slow_hot all converged with the same line currents to eight digits, where one started from a ramp had
@@ -329,6 +330,8 @@ def small_signal(corner, code, temperature=None, tag="ac", sweep=True, measured=
     control = []
     for number, frequency in enumerate(frequencies if sweep else (1e6,)):
         control += [f"sp lin 1 {frequency:g} {frequency:g}", f"wrdata {tag}_{number}.txt {parameters}"]
+    if band is not None:
+        control += [f"sp dec {band[2]} {band[0]:g} {band[1]:g}", f"wrdata {tag}_band.txt s_1_1"]
     # The first run leaves its operating point in the plot op1
     control += [f"let line{index} = op1.i(vline{index})\nprint line{index}" for index in range(CHANNELS)]
     log = operating_point(corner, tag, levels, channels(ports=True), "\n".join(control), temperature,
@@ -344,6 +347,13 @@ def small_signal(corner, code, temperature=None, tag="ac", sweep=True, measured=
             reflection = complex(row[3 * position + 1], row[3 * position + 2])
             impedance = measure.port_impedance(reflection, SOURCE) - 1 / (2j * math.pi * frequency * COUPLING)
             impedances[position].append((abs(impedance), math.degrees(cmath.phase(impedance))))
+    if band is not None:
+        rows = measure.read_table(corner.folder / f"{tag}_band.txt", 3, least=2)
+        with open(corner.folder / f"{tag}_band.csv", "w") as table:
+            table.write("frequency_hz,magnitude_ohm,phase_deg\n")
+            for frequency, real, imaginary in rows:
+                impedance = measure.port_impedance(complex(real, imaginary), SOURCE) - 1 / (2j * math.pi * frequency * COUPLING)
+                table.write(f"{frequency:.6g},{abs(impedance):.5f},{math.degrees(cmath.phase(impedance)):.4f}\n")
     return lines, impedances
 
 

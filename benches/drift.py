@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Drift bench: replica search at 27 C, then R_in at -40, 27 and 125 C with that code."""
+"""Drift bench: replica search at 27 C, then R_in from -40 to 125 C with that code."""
 
 import sys
 from pathlib import Path
@@ -9,7 +9,8 @@ import decks  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-TEMPERATURES = {"cold": -40, "room": 27, "hot": 125}
+# The ends judge the row, and the points between them give the datasheet's curve
+TEMPERATURES = {"cold": -40, "m10": -10, "room": 27, "p60": 60, "p95": 95, "hot": 125}
 FIRST_GUESS = 16
 SLOPE = -145e-6
 
@@ -36,7 +37,7 @@ def main():
             print(f"r_in{index}_{label}_ohm = {value:.4f}")
     for index in range(len(magnitudes["room"])):
         reference = magnitudes["room"][index]
-        others = [magnitudes["cold"][index], magnitudes["hot"][index]]
+        others = [values[index] for label, values in magnitudes.items() if label != "room"]
         print(f"r_in_change_pct = {measure.largest_change_pct(reference, others):.3f}")
 
 

@@ -100,7 +100,9 @@ fast_cold). `make tables` writes the gm/ID tables of the sg13_hv devices and the
 `build/tables` from the sweeps in `sizing/`. `make layout` draws the core, extracts it and joins its fingers for the
 benches (see below). `make crossings` runs the cal, ramp, startup, supply and loops benches at the seven crossings that the four corners
 leave out (`JOBS` sets how many at once), and `make comparator-mismatch` the
-comparator over 30 mismatch samples, two records kept outside CI. `make model` and `make datasheet` stop with a
+comparator over 30 mismatch samples, two records kept outside CI. `make flow` takes rtl/cal_seq.sv through the stock
+OpenROAD flow on ihp-sg13g2 in build/flow and prints the worst slack over its slow and fast corners, the routing
+violations and an idle power estimate. `make model` and `make datasheet` stop with a
 message, because those parts are not built yet.
 
 ## Layout of the core
@@ -178,6 +180,7 @@ keep-alive of about 50 uA, which holds every node of it at a defined operating p
 | GNU time (`/usr/bin/time`) | CPU time of each ngspice run in CI |
 | Verilator (through `ngspice vlnggen`) | builds rtl/cal_seq.sv for d_cosim |
 | Python 3 with pytest | command benches, measurement tests, sizing tables |
+| OpenROAD-flow-scripts with OpenROAD and Yosys (read_slang) | the sequencer's flow on ihp-sg13g2, `flow/run_flow.py` |
 | IHP SG13G2 kit (ngspice models, sg13g2_stdcell) | devices and the logic drivers |
 | `signoff` | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list |
 
@@ -191,6 +194,7 @@ and prints the table at the end.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top level `pulsebias.spice` |
 | rtl/ | the sequencer, `cal_seq.sv` |
+| flow/ | the sequencer's OpenROAD flow script, its config.mk, SDC and hooks |
 | benches/ | ngspice decks and command benches, named after their rows, and the measurement code they share |
 | sizing/ | the device sweeps and the script that turns them into sizing tables |
 | layout/ | the core's drawing script and the finger-joining step |
