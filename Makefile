@@ -11,7 +11,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORE_GDS := build/layout/core.gds
 CORE_NETLIST := build/layout/core.spice
 
-.PHONY: all cosim tables typ cal drift startup supply match loops comparator crossings comparator-mismatch test unit layout model datasheet clean
+.PHONY: all cosim tables typ cal drift startup supply match loops logic reset comparator crossings comparator-mismatch test unit layout model datasheet clean
 
 all: cosim
 
@@ -47,6 +47,10 @@ drift: cosim
 
 startup supply match loops: cosim
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# Sequencer RTL: the Verilator testbench and the Icarus reset test
+logic reset:
+	$(SIGNOFF) sim $(CONFIG) $@
 
 unit:
 	$(PYTHON) -m pytest -q tests
