@@ -102,7 +102,7 @@ benches (see below). `make crossings` runs the cal, ramp, startup, supply and lo
 leave out (`JOBS` sets how many at once), and `make comparator-mismatch` the
 comparator over 30 mismatch samples, two records kept outside CI. `make flow` takes rtl/cal_seq.sv through the stock
 OpenROAD flow on ihp-sg13g2 in build/flow and prints the worst slack over its slow and fast corners, the routing
-violations and an idle power estimate. `make model` and `make datasheet` stop with a
+violations and an idle power estimate. `make logic` and `make reset` run the sequencer's testbench and reset test. `make model` and `make datasheet` stop with a
 message, because those parts are not built yet.
 
 ## Layout of the core
@@ -178,7 +178,8 @@ keep-alive of about 50 uA, which holds every node of it at a defined operating p
 | KLayout with its Python module, and the kit's PCells | draws the core |
 | Magic and Netgen (through `signoff`) | extraction and LVS of the core |
 | GNU time (`/usr/bin/time`) | CPU time of each ngspice run in CI |
-| Verilator (through `ngspice vlnggen`) | builds rtl/cal_seq.sv for d_cosim |
+| Verilator (through `ngspice vlnggen`) | builds rtl/cal_seq.sv for d_cosim, and the sequencer's testbench |
+| Icarus Verilog 13 (iverilog, vvp) | the sequencer's reset test |
 | Python 3 with pytest | command benches, measurement tests, sizing tables |
 | OpenROAD-flow-scripts with OpenROAD and Yosys (read_slang) | the sequencer's flow on ihp-sg13g2, `flow/run_flow.py` |
 | IHP SG13G2 kit (ngspice models, sg13g2_stdcell) | devices and the logic drivers |
@@ -194,6 +195,7 @@ and prints the table at the end.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top level `pulsebias.spice` |
 | rtl/ | the sequencer, `cal_seq.sv` |
+| tb/ | the sequencer's self-checking Verilator testbench and its Icarus reset test |
 | flow/ | the sequencer's OpenROAD flow script, its config.mk, SDC and hooks |
 | benches/ | ngspice decks and command benches, named after their rows, and the measurement code they share |
 | sizing/ | the device sweeps and the script that turns them into sizing tables |
