@@ -85,7 +85,8 @@ last column, at the typical corner unless stated.
      - serious
      - The DAC bus holds the result after DONE, and the cal bench compares all eight line currents at DONE and at
        30 us with the operating point of the .ac run. It fails when any differs by more than 1 %.
-     - cal bench (``lineN_ma_done``, ``lineN_ma_end``, ``lineN_ma_op``)
+     - cal bench (``lineN_ma_done``, ``lineN_ma_end``, ``lineN_ma_op``); the logic bench checks that the DAC bus holds the
+       code after DONE (``logic.failures``)
    * - 12
      - The r_in row is judged on the schematic core, while the specification binds it on the extracted core, where
        unshared source metal in the mirror could move R_in by several percent.
@@ -380,7 +381,7 @@ eased. Figures in the last column come from the runs named there.
        collector takes a V_BE off XQM. Both changes were reviewed first (E1 to E4 below). The fastest supply ramp
        for which the margin below holds is the 2 us ramp of the ramp bench, and the datasheet says so.
      - ramp bench at the four corners in CI (``ramp_vce``, ``ramp_vcb``) and at every crossing of the crossing
-       record. In the CI run of commit 687fef9 the largest V_CE is 1.254, 1.360, 1.170 and 1.261 V at typ, slow_cold,
+       record; the logic bench checks BYP cycle by cycle (``logic.failures``). In the CI run of commit 687fef9 the largest V_CE is 1.254, 1.360, 1.170 and 1.261 V at typ, slow_cold,
        slow_hot and fast_cold (a channel's cascode on the 2 us ramp, and at slow_hot the CTAT sense device on the
        50 us ramp), at least 0.24 V below vce_max. At the seven crossings
        of the crossing record on the code of 687fef9 the largest is 1.356 V (fast_low_cold), 0.244 V below it.
