@@ -79,7 +79,11 @@ test: cosim layout unit
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	$(SIGNOFF) run signoff/core.toml; core=$$?; $(SIGNOFF) run $(CONFIG) && exit $$core
 
-model datasheet:
+# Error model against the transistors at typical
+model: cosim layout
+	$(SIGNOFF) sim $(CONFIG) model --corner typ
+
+datasheet:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
 
 clean:
