@@ -90,8 +90,10 @@ test: cosim layout unit
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	$(SIGNOFF) run signoff/core.toml; core=$$?; $(SIGNOFF) run $(CONFIG) && exit $$core
 
-model:
-	@echo "make $@: not built yet; see signoff/pending"; exit 1
+# Error model against the transistors at typical
+model: cosim layout
+	$(SIGNOFF) sim $(CONFIG) model --corner typ
+
 
 # Datasheet plots from the last sign-off run (RUN), with matplotlib in the project's venv
 RUN ?= build/signoff/pulsebias
