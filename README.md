@@ -31,8 +31,8 @@ channel lines carry sixteen times the replica's current.
 ## Results
 
 Every figure below was printed by `signoff run signoff/pulsebias.toml` inside `.ci/run`, run in a clean clone of
-commit 687fef9 on 2026-12-23 with an empty HOME, except the comparator rows, which `make comparator` printed on commit
-0529885 (CI does not run the comparator bench, because no row judges it), and which hold for the comparator of 687fef9.
+commit d38dcd4 on 2026-12-23 with an empty HOME, except the comparator rows, which `make comparator` printed on commit
+0529885 (CI does not run the comparator bench, because no row judges it), and which hold for the comparator of d38dcd4.
 Every bench simulates the drawn core from its extraction (capacitance only, fingers joined) and the other blocks from
 their schematics with estimated wire loads. The four corners are those of the locked limits: typ (tt, 2.5 V, 27 C),
 slow_cold and slow_hot (ss, 2.25 V, -40 and 125 C, passives and HBTs wcs) and fast_cold (ff, 2.75 V, -40 C, bcs).
@@ -44,7 +44,11 @@ slow_cold and slow_hot (ss, 2.25 V, -40 and 125 C, passives and HBTs wcs) and fa
 | code found by the search | | 15 | 22 | 24 | 8 |
 | code error against the frozen-code search of the replica (LSB) | at most 1, typ | 0 | | | |
 | DONE after the end of the 10 us ramp (us) | at most 10 | 8.454 | 8.455 | 8.455 | 8.454 |
-| steady power after DONE, channel lines excluded (mW) | at most 0.7, typ | 0.515 | 0.353 | 0.692 | 0.463 |
+| steady power after DONE, channel lines excluded, with the sequencer's 0.021 mW estimate from the flow (mW) | at most 0.7, typ | 0.536 | 0.374 | 0.713 | 0.484 |
+| R_in of the model against the transistors, worst channel (%) | at most 3 | 1.02 | 0.89 | 1.22 | 1.38 |
+| code predicted by the model / found on transistors | | 15 / 15 | 22 / 22 | 24 / 24 | 8 / 8 |
+| sequencer testbench mismatches / outputs unknown after reset | 0 / 0 | 0 / 0 | | | |
+| sequencer flow: worst slack over slow and fast, 5 % derate (ns) / routing violations | at least 0 / 0 | 0.125 / 0 | | | |
 | replica X with -20 / +20 uA test current, lowest over the search (V) | in its window | 1.473 / 1.349 | 1.639 / 1.530 | 1.253 / 1.095 | 1.622 / 1.513 |
 | idle replica after DONE: X / T / VCASR (V) | | 1.372 / 0.708 / 1.364 | 1.546 / 0.784 / 1.497 | 1.137 / 0.615 / 1.175 | 1.518 / 0.763 / 1.485 |
 | idle replica cascode's base-collector bias, forward positive (V) | | -0.009 | -0.049 | +0.038 | -0.033 |
@@ -74,13 +78,13 @@ bench with process, supply, temperature and passives pulled apart, and the note 
 samples gives the comparator's offset over 30 samples. Every one of the 120 mismatch samples printed its figures,
 every sample lies inside the 5 % stretch, and no sample ended at an end code.
 
-The run took 17 minutes on 8 cores and 100.7 minutes of ngspice CPU. The match bench took 79.8 of them (23 s a sample
-at typ on average, 47 at slow_cold, 45 at slow_hot and 46 at fast_cold), the ramp bench 8.4, the cal bench 5.5, the
-loops bench 3.1, the supply bench 2.6 and the drift bench 0.7.
+The run took 21 minutes on 8 cores and 116.8 minutes of ngspice CPU, and both configurations ended SIGNOFF PASS. The
+match bench took 87.2 of the minutes, the ramp bench 8.9, the cal bench 6.0, the loops bench 3.9, the model bench 3.3
+(and 3.2 for its planted fault), the supply bench 2.6 and the drift bench 1.1. The datasheet (doc/datasheet.md)
+gives every row with its source, and its plots come from this run.
 
-The Python model, the logic bench, the reset test and the OpenROAD flow are not built yet, so their rows are open.
-`signoff/pending` lists them and every other open item with its reason, and CI prints it. The sign-off's verdict is
-therefore SIGNOFF OPEN, not PASS.
+Open parts of the model (the bias line's noise estimate, the crosstalk, the records outside CI and the other blocks'
+area) stand in `signoff/pending`, which CI prints.
 
 ## Getting started
 
@@ -102,8 +106,9 @@ benches (see below). `make crossings` runs the cal, ramp, startup, supply and lo
 leave out (`JOBS` sets how many at once), and `make comparator-mismatch` the
 comparator over 30 mismatch samples, two records kept outside CI. `make flow` takes rtl/cal_seq.sv through the stock
 OpenROAD flow on ihp-sg13g2 in build/flow and prints the worst slack over its slow and fast corners, the routing
-violations and an idle power estimate. `make logic` and `make reset` run the sequencer's testbench and reset test. `make model` and `make datasheet` stop with a
-message, because those parts are not built yet.
+violations and an idle power estimate. `make logic` and `make reset` run the sequencer's testbench and reset test. `make model` runs the error model's bench at
+typ: it takes its block figures from block runs, predicts the code and every channel's R_in, and compares them with
+the transistors. `make datasheet` draws the datasheet's plots (doc/datasheet.md) from the last sign-off run.
 
 ## Layout of the core
 
@@ -180,7 +185,8 @@ keep-alive of about 50 uA, which holds every node of it at a defined operating p
 | GNU time (`/usr/bin/time`) | CPU time of each ngspice run in CI |
 | Verilator (through `ngspice vlnggen`) | builds rtl/cal_seq.sv for d_cosim, and the sequencer's testbench |
 | Icarus Verilog 13 (iverilog, vvp) | the sequencer's reset test |
-| Python 3 with pytest | command benches, measurement tests, sizing tables |
+| Python 3 with pytest | command benches, the error model, measurement tests, sizing tables |
+| matplotlib (from PyPI, installed by `make datasheet` into build/venv) | the datasheet's plots |
 | OpenROAD-flow-scripts with OpenROAD and Yosys (read_slang) | the sequencer's flow on ihp-sg13g2, `flow/run_flow.py` |
 | IHP SG13G2 kit (ngspice models, sg13g2_stdcell) | devices and the logic drivers |
 | `signoff` | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list |
@@ -195,6 +201,7 @@ and prints the table at the end.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top level `pulsebias.spice` |
 | rtl/ | the sequencer, `cal_seq.sv` |
+| model/ | the error model: block equations and the prediction of the code and R_in |
 | tb/ | the sequencer's self-checking Verilator testbench and its Icarus reset test |
 | flow/ | the sequencer's OpenROAD flow script, its config.mk, SDC and hooks |
 | benches/ | ngspice decks and command benches, named after their rows, and the measurement code they share |

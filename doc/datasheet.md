@@ -85,7 +85,7 @@ temperature and passives apart (note Crossing corners), and every row is met the
 
 Each figure names where it comes from: the extracted core (the drawn core from its extraction, capacitance only,
 with every other block from its schematic and estimated wire loads), the schematic, the model, or the flow. The
-transistor figures were printed by `signoff run signoff/pulsebias.toml` in the CI run of commit RUNCOMMIT.
+transistor figures were printed by `signoff run signoff/pulsebias.toml` in the CI run of commit d38dcd4 (2026-12-23), which ended SIGNOFF PASS.
 
 | figure | limit | typ | slow_cold | slow_hot | fast_cold | from |
 |---|---|---|---|---|---|---|
@@ -95,7 +95,7 @@ transistor figures were printed by `signoff run signoff/pulsebias.toml` in the C
 | code found by the search | | 15 | 22 | 24 | 8 | extracted core |
 | code error against the frozen-code search of the replica (LSB) | at most 1, typ | 0 | | | | extracted core |
 | DONE after the end of the 10 us ramp (us) | at most 10 | 8.454 | 8.455 | 8.455 | 8.454 | extracted core |
-| steady power after DONE, channel lines excluded (mW) | at most 0.7, typ | POWERTYP | POWERSC | POWERSH | POWERFC | extracted core, with the flow's logic estimate |
+| steady power after DONE, channel lines excluded (mW) | at most 0.7, typ | 0.536 | 0.374 | 0.713 | 0.484 | extracted core, with the flow's logic estimate |
 | PTAT core settling after the 10 us ramp (us) | at most 5 | 0.0 | 0.0 | 0.0 | 0.0 | extracted core |
 | R_in change from -40 to 125 C, 27 C code frozen (%) | at most 8, typ | 2.50 | | | | extracted core |
 | line current change from 2.25 to 2.75 V, codes 0, 16 and 31 frozen (%) | at most 2 | 0.141 to 0.300 | 0.184 to 0.377 | 0.354 to 0.710 | 0.062 to 0.133 | extracted core |
@@ -108,10 +108,18 @@ transistor figures were printed by `signoff run signoff/pulsebias.toml` in the C
 | R_in of every channel at each sample's own code (Ohm) | 13.5 to 16.5 | 14.62 to 15.49 | 14.67 to 15.46 | 14.86 to 15.46 | 14.48 to 15.56 | extracted core |
 | comparator offset after auto-zero, three-sigma pair offsets (uV) | | 7.6 | 5.3 | 8.8 | 7.6 | schematic, make comparator on commit 0529885 |
 | comparator input-referred noise (uV rms) | below 75 | 47.2 | 39.8 | 55.5 | 41.5 | schematic, estimate from .noise plus kT/C |
-MODELROWS| sequencer: worst setup or hold slack over the flow's slow and fast corners, 5 % derate (ns) | at least 0 | 0.125 | | | | flow |
+| R_in of the model against the transistors, worst channel (%) | at most 3 | 1.02 | 0.89 | 1.22 | 1.38 | model against extracted core |
+| code predicted by the model / found on transistors | | 15 / 15 | 22 / 22 | 24 / 24 | 8 / 8 | model, extracted core |
+| sequencer: worst setup or hold slack over the flow's slow and fast corners, 5 % derate (ns) | at least 0 | 0.125 | | | | flow |
 | sequencer: routing violations | 0 | 0 | | | | flow |
 | sequencer: idle power, estimate (uW) | | 21.1 | | | | flow, report_power at typical |
-LOGICROWS
+| sequencer: mismatches of the self-checking testbench, every target code, reset and stopped clock | 0 | 0 | | | | RTL in Verilator |
+| sequencer: outputs unknown after reset | 0 | 0 | | | | RTL in Icarus |
+
+The power row binds typical alone. It adds 0.021 mW for the sequencer, an estimate from the flow's report_power at
+typical with only the clock toggling, because the sequencer runs in d_cosim and draws nothing in ngspice. The planted
+faults (a start-up sense device on the wrong gate, a channel C_F drawn at a hundredth of its area, a wait one cycle
+long, and a Metal1 strap across R_ptat in the drawn core) are each caught in the same run.
 
 ## Curves
 
@@ -146,4 +154,7 @@ the replica.
 
 ## Open items
 
-OPEN_ITEMS
+The model's .noise estimate of the noise that the bias line adds to each channel, the crosstalk through the shared
+gate and cascode-gate lines, the model's records outside CI (R_in from -40 to 125 C at every corner, 1,000
+mismatch draws) and the area of the blocks other than the core are not written yet. The sign-off's pending list
+names them.
