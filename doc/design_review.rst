@@ -429,6 +429,12 @@ eased. Figures in the last column come from the runs named there.
        against 38 um2 for XMR, which this floorplan does not cancel: 0.23 to 3.6 % in the line-to-replica ratio for
        a quadratic gradient of 1 % at 100 um.
      - ``make layout``, moments report
+   * - R12
+     - After the review, a 10 nF input coupling capacitor, or VDDA up with VDDD off, took an npn13G2 above vce_max at
+       power-up.
+     - minor
+     - The datasheet and README name 1 nF and the supply order.
+     - No bench runs either case.
 
 Review of the power-up sequence, the idle replica and the V_BE multiplier
 -------------------------------------------------------------------------

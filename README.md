@@ -67,9 +67,10 @@ slow_cold and slow_hot (ss, 2.25 V, -40 and 125 C, passives and HBTs wcs) and fa
 | comparator input-referred noise, estimate from .noise plus kT/C (uV rms) | below 75 | 47.2 | 39.8 | 55.5 | 41.5 |
 
 Every npn13G2 keeps at least 0.24 V below the kit's vce_max over the 2 us and 50 us supply ramps at the four
-corners, and 0.24 V at the seven crossings of `make crossings` (note Crossing corners). The fastest ramp checked at
-every corner and crossing is 2 us. A 1 us ramp, run once at slow_cold and at slow process, 2.75 V and -40 C, gave
-1.435 and 1.380 V.
+corners with 1 nF on each channel input, and 0.24 V at the seven crossings of `make crossings` (note Crossing
+corners). The fastest ramp checked at every corner and crossing is 2 us. A 1 us ramp, run once at slow_cold and at
+slow process, 2.75 V and -40 C, gave 1.435 and 1.380 V. With 3.3 nF or more on a channel input, the input charges
+too slowly and the channels' cascodes exceed vce_max at power-up.
 
 The drawn core (`signoff run signoff/core.toml` in the same run) passes DRC, LVS and extraction, settles within its
 start-up limit at the four corners on the extracted netlist, and LVS catches its planted fault. A PTAT core that
@@ -149,7 +150,7 @@ references within 10 um, so a quadratic gradient that moves a unit by 1 % at 100
 | port | direction | level | use |
 |---|---|---|---|
 | VDDA, VSS | supply | 2.5 V ±10 % | analog, sg13_hv devices and npn13G2 |
-| VDDD | supply | 1.2 V ±10 % | sequencer and the low side of the level shifters |
+| VDDD | supply | 1.2 V ±10 % | sequencer and the low side of the level shifters. Ramp it together with VDDA, because with VDDA up while VDDD is off an npn13G2 of the CTAT reference exceeds vce_max |
 | CLK | input | VDDD | 10 MHz clock |
 | RST_N | input | VDDD | low holds the sequencer; release it at the end of the supply ramp |
 | ZQ | analog | about 1 V | pad to the external 240 Ohm 0.1 % resistor, whose far end is held at 1 V |

@@ -9,8 +9,11 @@ preamplifier matches the external 240 Ohm resistor on the ZQ pin. The eight chan
 the replica's current, and the replica, the comparator and the test current switch off.
 
 You connect the eight bias lines to the cascode collectors of your preamplifiers, VCAS to their cascode bases, a
-240 Ohm 0.1 % resistor from ZQ to a 1 V rail, and a 10 MHz clock. Release RST_N at the end of the supply ramp, and
-the lines hold their calibrated current 8.5 us later, when DONE rises.
+240 Ohm 0.1 % resistor from ZQ to a 1 V rail, and a 10 MHz clock. AC-couple each preamplifier input to its strip
+through 1 nF, the capacitor that the power-up figures assume. With 3.3 nF or more the input charges too slowly, and
+the channels' cascodes exceed vce_max at power-up. Ramp VDDA and VDDD together. With VDDA up while VDDD is off, an
+npn13G2 of the CTAT reference exceeds vce_max. Release RST_N at the end of the supply ramp, and the lines hold their
+calibrated current 8.5 us later, when DONE rises.
 
 ## Block diagram
 
@@ -134,11 +137,12 @@ collector node's capacitance for any R_a. The shaded band is the ±5 % stretch o
 
 ## Power-up
 
-Every npn13G2 stays at least 0.24 V below the kit's vce_max of 1.6 V, and far below its vbc_max of 5.1 V, over supply
-ramps of 2 us and 50 us at the four corners and at the seven crossings. The fastest ramp checked at every corner is
-2 us. A 1 us ramp, run once at slow_cold and at slow process, 2.75 V and -40 C, gave 1.435 and 1.380 V. Hold RST_N low
-until the ramp ends. The lines reach the channels through the gate-line filter while the sequencer is held, so a
-channel's input has charged its coupling capacitor before its line current arrives.
+With 1 nF on each channel input, every npn13G2 stays at least 0.24 V below the kit's vce_max of 1.6 V, and far below
+its vbc_max of 5.1 V, over supply ramps of 2 us and 50 us at the four corners and at the seven crossings. The fastest
+ramp checked at every corner is 2 us. A 1 us ramp, run once at slow_cold and at slow process, 2.75 V and -40 C, gave
+1.435 and 1.380 V. Hold RST_N low until the ramp ends. The lines reach the channels through the gate-line filter
+while the sequencer is held, so a channel's input has charged its 1 nF coupling capacitor before its line current
+arrives.
 
 ## Layout
 
