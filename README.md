@@ -66,9 +66,9 @@ slow_cold and slow_hot (ss, 2.25 V, -40 and 125 C, passives and HBTs wcs) and fa
 | comparator offset after auto-zero, three-sigma pair offsets (uV) | | 7.6 | 5.3 | 8.8 | 7.6 |
 | comparator input-referred noise, estimate from .noise plus kT/C (uV rms) | below 75 | 47.2 | 39.8 | 55.5 | 41.5 |
 
-Every npn13G2 keeps at least 0.24 V below the kit's vce_max over the 2 us and 50 us supply ramps at the four
-corners with 1 nF on each channel input, and 0.24 V at the seven crossings of `make crossings` (note Crossing
-corners). The fastest ramp checked at every corner and crossing is 2 us. A 1 us ramp, run once at slow_cold and at
+With 1 nF on each channel input, every npn13G2 keeps at least 0.24 V below the kit's vce_max over the 2 us and
+50 us supply ramps at the four corners and at the seven crossings of `make crossings` (note Crossing corners). The
+fastest ramp checked at every corner and crossing is 2 us. A 1 us ramp, run once at slow_cold and at
 slow process, 2.75 V and -40 C, gave 1.435 and 1.380 V. With 3.3 nF or more on a channel input, the input charges
 too slowly and the channels' cascodes exceed vce_max at power-up.
 
