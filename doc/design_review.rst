@@ -413,8 +413,8 @@ eased. Figures in the last column come from the runs named there.
      - minor
      - VDDA enters at one drawn TopMetal2 tab in the middle of the core's top edge, and a TopMetal2 tree feeds it
        onto the plane over each output column through equal resistances. The script solves TopMetal1 and TopMetal2
-       from the tab and counts every cut down to the contacts: the lines sit 0.0647 to 0.0654 % low against XMR,
-       0.0007 % apart and 0.005 % at most against the replica, and the worst output 85 uV below XMR (0.085 %). The
+       from the tab and counts every cut down to the contacts: the lines sit 0.0653 to 0.0660 % low against XMR,
+       0.0007 % apart and 0.005 % at most against the replica, and the worst output 87 uV below XMR (0.087 %). The
        tab alone gave 0.084 to 0.146 % (note Single VDDA entry on the drawn core). The references tap the plane at
        its centre, which is not a Kelvin connection.
      - ``make layout``, supply report

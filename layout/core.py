@@ -397,16 +397,19 @@ for c in range(8):
 # Cover the array with VDDA, keeping M5 off the middle column's bars
 plane = (XA - 6.0, YA + TAP_Y, RIGHT_END + 4.0, YA + 3 * TY + MIRROR_Y + WF_M)
 # The kit asks for slits in top metal over 30 um wide, so TopMetal1 is drawn as
-# columns centred on the column gaps and the slots, and TopMetal2 as rows of 28 um.
-STRIPE = 28.0
+# columns centred on the column gaps and the slots, and TopMetal2 as equal rows of at most 28 um.
+# The rows run the array's whole width, and TopMetal2 lines over 5 um wide that run side by side
+# for over 50 um stand at least 5 um apart (TM2.bR), so the rows do.
 COLUMN = SX / 2 - 2.0
 for k in range(19):
     middle = XA + k * SX / 2
     wire("VDDA", "TM1", max(plane[0], middle - COLUMN / 2), plane[1], min(plane[2], middle + COLUMN / 2), plane[3])
-y = plane[1]
-while y < plane[3] - 1.0:
-    wire("VDDA", "TM2", plane[0], y, plane[2], min(y + STRIPE, plane[3]))
-    y += STRIPE + 2.2
+ROW_SPACE = 5.0
+rows = math.ceil((plane[3] - plane[1] + ROW_SPACE) / (28.0 + ROW_SPACE))
+ROW = math.floor((plane[3] - plane[1] - (rows - 1) * ROW_SPACE) / rows * 200) / 200
+for r in range(rows):
+    y = plane[1] + r * (ROW + ROW_SPACE)
+    wire("VDDA", "TM2", plane[0], y, plane[2], plane[3] if r == rows - 1 else y + ROW)
 metal[("VDDA", "M5")] = metal[("VDDA", "M5")] - keepout
 
 # Bring VDDA in at one entry

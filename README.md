@@ -122,7 +122,10 @@ references, the replica output and every channel's four outputs share one centro
 sinks interleaved. Magic extracts capacitance only, and `layout/merge_fingers.py` joins the extracted fingers into
 the schematic's devices, so every bench in `signoff/pulsebias.toml` simulates the extracted core.
 `signoff/core.toml` signs the drawn core off on its own: DRC, LVS, extraction, the start-up row at the four corners
-and a planted layout fault (a Metal1 strap that shorts R_ptat, which LVS must catch).
+and a planted layout fault (a Metal1 strap that shorts R_ptat, which LVS must catch). Its DRC runs the kit's KLayout
+deck. Its TopMetal2 rule TM2.bR (5.0 um beside a line wider than 5.0 um over a run of more than 50.0 um) reported
+nothing on two separate 28 um lines 2.2 um apart, so `tests/test_core_layout.py` measures that rule on the drawn core
+in `make test`.
 
 VDDA enters the core at one place, the TopMetal2 tab labelled VDDA in the middle of its top edge, where the supply is
 to be connected. A TopMetal2 tree above the channel tracks halves the current three times and drops it onto the top
@@ -132,8 +135,8 @@ upper units tap it in the middle column of tiers 1 and 2 through their own via s
 connection: the tap sits on the plane that carries the outputs' 20.5 mA, and the balanced feed is what keeps the
 references and the outputs at one level. `make layout` solves both top metals from the tab on a 1 um grid and adds
 each source's own path from the drawn cuts (TopVia1 to Via2 over its strap, then Via1, Metal1 and contacts strip by
-strip). It puts every output's source 38 to 85 uV below XMR's and each line 0.065 % low at gm/ID = 10, with the
-eight lines within 0.001 % of each other. Most of that comes from the source strips, since an output's strip carries
+strip). It puts every output's source 38 to 87 uV below XMR's and each line 0.065 to 0.066 % low at gm/ID = 10,
+with the eight lines within 0.001 % of each other. Most of that comes from the source strips, since an output's strip carries
 40 uA and a reference unit's 10 uA. XMQO's strips carry 40 uA as well, so the line-to-replica ratio moves by 0.005 %
 at most. With the tab alone on the plane's top row and no tree, the lines came out 0.08 to 0.15 % low and 0.06 %
 apart (note Single VDDA entry on the drawn core).
@@ -210,5 +213,5 @@ and prints the table at the end.
 | layout/ | the core's drawing script and the finger-joining step |
 | records/ | configurations of the records kept outside CI (crossing corners, comparator mismatch) |
 | signoff/ | the sign-off configurations of the circuit and of the drawn core, their locked limits and the pending list |
-| tests/ | short tests of the measurement code; `tests/faults` holds the planted-fault patches |
+| tests/ | short tests of the measurement code and of the drawn core's TopMetal2 spacing; `tests/faults` holds the planted-fault patches |
 | doc/ | the design review table and a note for each design failure met |

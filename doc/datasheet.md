@@ -153,8 +153,8 @@ round the array), R_ptat as one strip, the mirror array of four tiers in which b
 and every channel's four outputs share one centroid, and the test pair's sources and sinks interleaved. It measures
 454.0 x 330.1 um. VDDA enters at one TopMetal2 tab in the middle of the core's top edge and reaches each output column
 through a balanced tree. The references tap the VDDA plane at its centre, which is not a Kelvin connection: the
-layout script puts the lines 0.065 % low against XMR and within 0.0007 % of each other, and 0.005 % at most against
-the replica.
+layout script puts the lines 0.065 to 0.066 % low against XMR and within 0.0007 % of each other, and 0.005 % at
+most against the replica.
 
 ## Open items
 
