@@ -21,6 +21,9 @@ COUPLING = 1e-9
 # Control edges of the code switch and the supply bench's move
 EDGE_AT = 20e-9
 EDGE_RUN = 300e-9
+EDGE_RISE = 10e-9
+# A code switch only gives an operating point its start, so its bits move over a longer edge
+CODE_RISE = 50e-9
 # Temperature (C) above which every operating point needs gmin stepping
 HOT = 100
 # Temperature (C) below which the frozen top's operating points start from a supply ramp's state
@@ -249,17 +252,13 @@ def ramped_state(corner, name, levels, loads, temperature=None, supply=None):
     """The .nodeset file of a state reached by a supply ramp with the controls held at its levels.
 
     Below COLD an operating point solved from scratch fails at some samples and codes, so a chain of states starts
-    from the supply ramp that powers the chip up. The filter bypass is held closed throughout, because it carries
-    no DC current and settles the lines faster. Opening it within the run
-    stopped the transient at the edge, so the bypass's control path takes the open level's values in the .nodeset
-    instead."""
+    from the supply ramp that powers the chip up. The controls rise with the supplies to the state's own levels."""
     analog = "{vdd}" if supply is None else str(supply)
     text = frozen(corner, levels).replace(SUPPLY_LINE, f"VSUPA VDDA 0 pwl(0 0 {RAMP} {analog})")
     text = text.replace("VSUPD VDDD 0 {vddd}", f"VSUPD VDDD 0 pwl(0 0 {RAMP} {corner.vddd})")
     for control in CONTROLS:
-        if levels[control] or control == "BYP":
-            level = corner.vddd if levels[control] else 0
-            text = text.replace(f"VC{control} {control} 0 {level}\n", f"VC{control} {control} 0 pwl(0 0 {RAMP} {corner.vddd})\n")
+        if levels[control]:
+            text = text.replace(f"VC{control} {control} 0 {corner.vddd}\n", f"VC{control} {control} 0 pwl(0 0 {RAMP} {corner.vddd})\n")
     state = corner.folder / f"{name}_ramped.ic"
     solved(corner, f"{name}_ramp", f"""{preamble(corner, f"pulsebias supply ramp into {name}", isothermal=True)}
 {text}
@@ -272,7 +271,7 @@ tran 10n {RAMP_RUN} 0 {RAMP_STEP} uic
 wrnodev {state.name}
 .endc
 """)
-    return as_nodeset(corner, state, switched=() if levels["BYP"] else ("BYP",))
+    return as_nodeset(corner, state)
 
 
 
@@ -383,7 +382,7 @@ def step_states(corner, code, temperature=None, with_channels=True):
     if cold(corner, temperature) and known:
         nearest = min(known, key=lambda solved_code: (abs(solved_code - code), solved_code))
         before = code_levels(nearest, **{control: low[control] for control in CONTROLS if not control.startswith("D")})
-        waves = {f"D{bit}": edge(corner, before[f"D{bit}"], low[f"D{bit}"]) for bit in range(5)}
+        waves = {f"D{bit}": edge(corner, before[f"D{bit}"], low[f"D{bit}"], CODE_RISE) for bit in range(5)}
         reached = corner.folder / f"{name}_reached.ic"
         solved(corner, f"{name}_switch", f"""{preamble(corner, f"pulsebias code {nearest} switched to {code}", True)}
 {frozen(corner, before, waves)}
@@ -414,10 +413,10 @@ wrnodev {reached.name}
     return found
 
 
-def edge(corner, start, end):
-    """A control source from one logic level to the other at EDGE_AT."""
+def edge(corner, start, end, rise=EDGE_RISE):
+    """A control source from one logic level to the other at EDGE_AT, over rise."""
     low, high = (corner.vddd if start else 0), (corner.vddd if end else 0)
-    return f"pwl(0 {low} {EDGE_AT} {low} {EDGE_AT + 10e-9} {high})"
+    return f"pwl(0 {low} {EDGE_AT} {low} {EDGE_AT + rise} {high})"
 
 
 def as_nodeset(corner, state, switched=()):

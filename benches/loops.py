@@ -144,9 +144,9 @@ def deck(corner, name, levels, nodeset, control, loads):
 def front_states(corner, code):
     """Levels of the three states and the .nodeset each one's runs start from.
 
-    At or below HOT the state after DONE is solved from a supply ramp, auto-zero from it with the changed controls'
-    paths set, and compare from auto-zero the same way. Above HOT every operating point goes through gmin stepping,
-    which throws the start away. At slow_hot the channel, auto-zero and compare loops printed the same margins to
+    At or below HOT the state after DONE and auto-zero are each solved from a supply ramp into their own levels, and
+    compare from auto-zero with the changed controls' paths set. Above HOT every operating point goes through gmin
+    stepping, which throws the start away. At slow_hot the channel, auto-zero and compare loops printed the same margins to
     six digits when solved from nothing as when solved from the ramp's state, in half the CPU time, so no ramp is
     run there."""
     levels = {"done": decks.after_done(code)}
@@ -155,12 +155,13 @@ def front_states(corner, code):
     if corner.temp > decks.HOT:
         return levels, dict.fromkeys(levels)
 
-    # Chain the states from one ramp
+    # Start the state after DONE and auto-zero from their own ramps, compare from auto-zero
     nodesets = {}
-    start = decks.ramped_state(corner, "loops", levels["done"], decks.channels())
-    for state, before, switched in (("done", None, ()), ("autozero", "done", ("REN", "BYP", "HALF", "AZ")),
-                                    ("compare", "autozero", ("AZ", "STEP"))):
-        if before is not None:
+    for state, before, switched in (("done", None, ()), ("autozero", None, ()), ("compare", "autozero", ("AZ", "STEP"))):
+        if before is None:
+            start = decks.ramped_state(corner, "loops" if state == "done" else f"loops_{state}", levels[state],
+                                       decks.channels())
+        else:
             start = decks.as_nodeset(corner, corner.folder / f"loops_{before}_op.ic", switched)
         written = corner.folder / f"loops_{state}_op.ic"
         decks.solved(corner, f"loops_{state}_op", deck(corner, f"{state} operating point", levels[state], start,
