@@ -41,6 +41,8 @@ RAMP_RUN = 6e-6
 RAMP_STEP = 10e-9
 # Longer steps across a control edge drive the kit HBT's self-heating node to NaN at -40 C
 MAX_STEP = 1e-9
+# Newton iterations of an operating point started from a .nodeset at or below HOT, in place of ngspice's 100
+NEWTON = ".options itl1=500"
 
 
 class Corner:
@@ -218,13 +220,16 @@ def operating_point(corner, name, levels, loads, control, temperature=None, solv
     control follows the operating point (or stands in its place, with solve false), and options holds more lines
     for the deck. The run starts from nodeset where one is given, or else from scratch. Below COLD the isothermal
     top is solved from nodeset first, and the run starts from that state: started straight from a ramp's state,
-    with every thermal node at ambient, the first Newton step went to NaN at three slow_cold samples."""
+    with every thermal node at ambient, the first Newton step went to NaN at three slow_cold samples. From a
+    nodeset at or below HOT, Newton may take up to 500 iterations before ngspice turns to gmin and source
+    stepping."""
     def deck(title, isothermal, start, body):
         return f"""{preamble(corner, title, isothermal)}
 {frozen(corner, levels)}
 {loads}
 {resistor_pad()}
 {options}
+{"" if start is None or (temperature if temperature is not None else corner.temp) > HOT else NEWTON}
 {"" if start is None else f".include {start}"}
 .control
 {"" if temperature is None else f"option temp={temperature}"}
@@ -252,13 +257,17 @@ def ramped_state(corner, name, levels, loads, temperature=None, supply=None):
     """The .nodeset file of a state reached by a supply ramp with the controls held at its levels.
 
     Below COLD an operating point solved from scratch fails at some samples and codes, so a chain of states starts
-    from the supply ramp that powers the chip up. The controls rise with the supplies to the state's own levels."""
+    from the supply ramp that powers the chip up. The filter bypass is held closed throughout, because it carries
+    no DC current and settles the lines faster. Opening it within the run
+    stopped the transient at the edge, so the bypass's control path takes the open level's values in the .nodeset
+    instead."""
     analog = "{vdd}" if supply is None else str(supply)
     text = frozen(corner, levels).replace(SUPPLY_LINE, f"VSUPA VDDA 0 pwl(0 0 {RAMP} {analog})")
     text = text.replace("VSUPD VDDD 0 {vddd}", f"VSUPD VDDD 0 pwl(0 0 {RAMP} {corner.vddd})")
     for control in CONTROLS:
-        if levels[control]:
-            text = text.replace(f"VC{control} {control} 0 {corner.vddd}\n", f"VC{control} {control} 0 pwl(0 0 {RAMP} {corner.vddd})\n")
+        if levels[control] or control == "BYP":
+            level = corner.vddd if levels[control] else 0
+            text = text.replace(f"VC{control} {control} 0 {level}\n", f"VC{control} {control} 0 pwl(0 0 {RAMP} {corner.vddd})\n")
     state = corner.folder / f"{name}_ramped.ic"
     solved(corner, f"{name}_ramp", f"""{preamble(corner, f"pulsebias supply ramp into {name}", isothermal=True)}
 {text}
@@ -271,7 +280,7 @@ tran 10n {RAMP_RUN} 0 {RAMP_STEP} uic
 wrnodev {state.name}
 .endc
 """)
-    return as_nodeset(corner, state)
+    return as_nodeset(corner, state, switched=() if levels["BYP"] else ("BYP",))
 
 
 

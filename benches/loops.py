@@ -123,7 +123,9 @@ SOLVER = ".options klu"
 
 
 def deck(corner, name, levels, nodeset, control, loads):
-    """A front deck: the loop top frozen at the levels, the channels, the start and the control lines."""
+    """A front deck: the loop top frozen at the levels, the channels, the start and the control lines.
+
+    Started from nodeset, Newton may take up to 500 iterations before ngspice turns to gmin and source stepping."""
     top = decks.frozen(corner, levels)
     if " pulsebias_analog\n" not in top:
         raise MeasureError("the frozen top holds no instance of pulsebias_analog")
@@ -134,6 +136,7 @@ def deck(corner, name, levels, nodeset, control, loads):
 {top.replace(" pulsebias_analog", " pulsebias_loop")}
 {loads}
 {decks.resistor_pad()}
+{"" if nodeset is None else decks.NEWTON}
 {"" if nodeset is None else f".include {nodeset}"}
 .control
 {control}

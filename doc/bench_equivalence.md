@@ -16,16 +16,16 @@ An operating point of the frozen top solved from scratch fails at some codes at 
 | first code of a replica search, step low | supply ramp with the controls held (2 us ramp, 6 us run, steps of 10 ns at most) | operating point |
 | later code, step low | the code bits switched over 50 ns from the nearest code already solved (300 ns, steps of 1 ns at most); above 100 C the nearest code's solved state, with the changed bits' drivers and level shifters set for their new levels | operating point |
 | step high | the solved low state, with the step's driver and level shifter set as for the high level | operating point |
-| after DONE (lines, R_in) | supply ramp as above | S-parameter run |
+| after DONE (lines, R_in) | supply ramp as above, with the filter bypass held closed | S-parameter run |
 | after DONE, cal bench | the calibration transient's own end at 22 us, its nodes renamed for the frozen top | S-parameter run |
 | after DONE at the other supplies (supply bench) | one transient from the operating point at the corner's supply, VDDA moved in 100 ns to each supply in turn | the end of each supply's 3.5 us hold, with the filter bypass closed, steps of 50 ns at most |
 
-In a supply ramp every control rises with the supplies to its level in the state, the filter bypass too. Where a
-state starts from another state's node voltages (the high step, a later code above 100 C, and the loops bench's
-compare state), the .nodeset gives each changed control's driver and level shifter the values of another control
-at the new level, because every control's path is the same circuit. Left without a value, that path sent the first
-Newton step astray (see the note on control paths left free in a .nodeset). The loops bench starts its state after
-DONE and its auto-zero state each from a supply ramp of its own. The .nodeset files also leave out the thermal nodes of the HBTs and resistors (see the note on operating
+The filter bypass carries no DC current, so holding it closed during the ramp only settles the lines faster. The
+.nodeset then gives the bypass's driver and level shifter the values of another control that is low in the same
+state, because every control's path is the same circuit. Left without a value, that path sent the first Newton
+step astray (see the note on control paths left free in a .nodeset). From a .nodeset at or below 100 C, Newton may
+take up to 500 iterations where ngspice's default is 100, before ngspice turns to gmin and source stepping. The loops
+bench starts its state after DONE and its auto-zero state each from a supply ramp of its own. The .nodeset files also leave out the thermal nodes of the HBTs and resistors (see the note on operating
 points at -40 C). A run that ngspice can finish only as a transient operating point fails the bench, and no run is repeated
 with other settings.
 
