@@ -64,7 +64,7 @@ comparator: cosim
 crossings: cosim layout
 	: > build/crossings_cpu.log
 	PATH=$(CURDIR)/.ci:$$PATH CPU_LOG=$(CURDIR)/build/crossings_cpu.log \
-	  $(SIGNOFF) sim records/crossings.toml cal ramp startup supply loops -j $(or $(JOBS),4)
+	  $(SIGNOFF) sim records/crossings.toml cal ramp startup supply loops match model -j $(or $(JOBS),4)
 	$(PYTHON) .ci/cputime.py build/crossings_cpu.log
 
 comparator-mismatch:

@@ -209,6 +209,11 @@ def line_loads():
     return "* channel stand-ins\n" + "".join(f"RLOAD{index} BIAS{index} VSS 550\n" for index in range(CHANNELS)) + "CVCAS VCAS VSS 1p\n"
 
 
+def hot(corner, temperature=None):
+    """Whether a run at the corner, or at temperature where one is given, lies above HOT."""
+    return (corner.temp if temperature is None else temperature) > HOT
+
+
 def cold(corner, temperature=None):
     """Whether a run at the corner, or at temperature where one is given, lies below COLD."""
     return (corner.temp if temperature is None else temperature) < COLD
@@ -229,7 +234,7 @@ def operating_point(corner, name, levels, loads, control, temperature=None, solv
 {loads}
 {resistor_pad()}
 {options}
-{"" if start is None or (temperature if temperature is not None else corner.temp) > HOT else NEWTON}
+{"" if start is None or hot(corner, temperature) else NEWTON}
 {"" if start is None else f".include {start}"}
 .control
 {"" if temperature is None else f"option temp={temperature}"}

@@ -130,7 +130,7 @@ def deck(corner, name, levels, nodeset, control, loads):
     if " pulsebias_analog\n" not in top:
         raise MeasureError("the frozen top holds no instance of pulsebias_analog")
     return f"""{decks.preamble(corner, f"pulsebias loops {name}")}
-{SOLVER if corner.temp <= decks.HOT else ""}
+{"" if decks.hot(corner) else SOLVER}
 {"".join(broken_copy(cell, copy) for cell, copy in BROKEN.items())}
 {loop_top()}
 {top.replace(" pulsebias_analog", " pulsebias_loop")}
@@ -149,13 +149,13 @@ def front_states(corner, code):
 
     At or below HOT the state after DONE and auto-zero are each solved from a supply ramp into their own levels, and
     compare from auto-zero with the changed controls' paths set. Above HOT every operating point goes through gmin
-    stepping, which throws the start away. At slow_hot the channel, auto-zero and compare loops printed the same margins to
-    six digits when solved from nothing as when solved from the ramp's state, in half the CPU time, so no ramp is
-    run there."""
+    stepping, which throws the start away. At slow_hot the channel, auto-zero and compare loops printed the same
+    margins to six digits when solved from nothing as when solved from the ramp's state, in half the CPU time, so no
+    ramp is run there."""
     levels = {"done": decks.after_done(code)}
     levels["autozero"] = decks.code_levels(code, HALF=0, BYP=1, REN=1, AZ=1, STEP=0, STROBE=0)
     levels["compare"] = levels["autozero"] | {"AZ": 0, "STEP": 1}
-    if corner.temp > decks.HOT:
+    if decks.hot(corner):
         return levels, dict.fromkeys(levels)
 
     # Start the state after DONE and auto-zero from their own ramps, compare from auto-zero
