@@ -60,12 +60,13 @@ comparator: cosim
 	$(SIGNOFF) sim $(CONFIG) comparator
 	grep -H "offset_uv =\|noise_uv =" build/signoff/$(notdir $(basename $(CONFIG))).sim.comparator/spec/comparator/*/run.log
 
-# Records outside CI: every bench at the crossing corners, and the comparator's offset over 30 mismatch samples
+# Records outside CI: every bench at the crossing corners (its CPU table printed however the run ends), and the
+# comparator's offset over 30 mismatch samples
 crossings: cosim layout
 	: > build/crossings_cpu.log
 	PATH=$(CURDIR)/.ci:$$PATH CPU_LOG=$(CURDIR)/build/crossings_cpu.log \
-	  $(SIGNOFF) sim records/crossings.toml cal ramp startup supply loops match model -j $(or $(JOBS),4)
-	$(PYTHON) .ci/cputime.py build/crossings_cpu.log
+	  $(SIGNOFF) sim records/crossings.toml cal ramp startup supply loops match model -j $(or $(JOBS),4); \
+	  status=$$?; $(PYTHON) .ci/cputime.py build/crossings_cpu.log; exit $$status
 
 comparator-mismatch:
 	$(SIGNOFF) sim records/comparator_mismatch.toml comparator_mismatch

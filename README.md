@@ -103,7 +103,7 @@ it). `make startup`,
 `make supply`, `make match` and `make loops` run one bench at the corner given by `CORNER` (typ, slow_cold, slow_hot or
 fast_cold). `make tables` writes the gm/ID tables of the sg13_hv devices and the current-density table of npn13G2 into
 `build/tables` from the sweeps in `sizing/`. `make layout` draws the core, extracts it and joins its fingers for the
-benches (see below). `make crossings` runs the cal, ramp, startup, supply and loops benches at the seven crossings that the four corners
+benches (see below). `make crossings` runs the cal, ramp, startup, supply, loops, match and model benches at the seven crossings that the four corners
 leave out (`JOBS` sets how many at once), and `make comparator-mismatch` the
 comparator over 30 mismatch samples, two records kept outside CI. `make flow` takes rtl/cal_seq.sv through the stock
 OpenROAD flow on ihp-sg13g2 in build/flow and prints the worst slack over its slow and fast corners, the routing

@@ -74,8 +74,9 @@ replica R_in is still above 240 Ohm, and the half-unit leg then centres the resu
 
 ## Operating conditions
 
-The figures below are given at four corners. The sign-off also runs seven crossings that pull process, supply,
-temperature and passives apart (note Crossing corners), and every row is met there too.
+The figures below are given at four corners. A record outside the sign-off runs seven crossings that pull process,
+supply, temperature and passives apart (note Crossing corners). Every row that printed there is met, but the model
+bench printed no figure at slow_high_hot, and the mismatch samples ran at slow_high_cold alone.
 
 | corner | process | VDDA | VDDD | temp | passives and HBT | why |
 |---|---|---|---|---|---|---|
